@@ -1,0 +1,76 @@
+islet power-up calibration, follower at mid-supply
+.include $ROOT/spice/islet_analog.spice
+.include $ROOT/spice/islet_logic.spice
+.include $ROOT/spice/islet.spice
+.option method=gear reltol=1e-4
+
+* Supplies and reference
+Vdd vdd 0 {vdd}
+Vlogic vdd_logic 0 {vdd_logic}
+Vref vref_source 0 {vdd/2}
+Rref vref_source vref 1k
+
+* Clock at 4 MHz with 2 ns edges, stopped at 30 us
+Vclk clk_source 0 pulse(0 {vdd_logic} 100n 2n 2n 123n 250n 120)
+Rclk clk_source clk 200
+
+* Reset, then enable: calibrate, measure, then clear the code with the clock
+* stopped, so the analog wakes at code zero and shows the untrimmed offset
+Vrst rst_source 0 pwl(0 0 0.5u 0 0.502u {vdd_logic} 30.5u {vdd_logic} 30.502u 0 31u 0 31.002u {vdd_logic})
+Rrst rst_source rst_n 200
+Ven en_source 0 pwl(0 0 1u 0 1.002u {vdd_logic})
+Ren en_source en 200
+Vtest test 0 0
+Vmid logic_mid 0 {vdd_logic/2}
+
+* Follower at mid-supply through 1 kohm, 10 pF load
+Vin in_source 0 {vdd/2}
+Rin in_source inp 1k
+Rfeedback out inn 1
+Cload out 0 10p
+Csdo sdo 0 5f
+Cready ready 0 5f
+Csat sat 0 5f
+
+Xdut inp inn out vref clk rst_n en test sdo ready sat vdd vdd_logic 0 islet
+
+.control
+save out inp en logic_mid xdut.cal xdut.sign xdut.mag0 xdut.mag1 xdut.mag2 xdut.mag3 xdut.mag4 xdut.mag5 xdut.mag6 xdut.sat
+tran 5n 40u
+
+* Calibration time, enable to the end of cal
+meas tran enabled when v(en)=v(logic_mid) rise=1
+meas tran finished when v(xdut.cal)=v(logic_mid) fall=1
+let t_us = (finished - enabled)*1e6
+
+* Offset after calibration, and at code zero
+meas tran out_after avg v(out) from=26u to=30u
+meas tran in_after avg v(inp) from=26u to=30u
+meas tran out_before avg v(out) from=38u to=40u
+meas tran in_before avg v(inp) from=38u to=40u
+let after_uv = (out_after - in_after)*1e6
+let before_uv = (out_before - in_before)*1e6
+let vos_uv = abs(after_uv)
+
+* Code held after calibration
+let magnitude = 0
+let weight = 1
+foreach bit 0 1 2 3 4 5 6
+  meas tran level$bit find v(xdut.mag$bit) at=29u
+  let magnitude = magnitude + weight*(level$bit > v(logic_mid)[0])
+  let weight = weight*2
+end
+meas tran sign_level find v(xdut.sign) at=29u
+meas tran sat_level find v(xdut.sat) at=29u
+let sign = sign_level > v(logic_mid)[0]
+let saturated = sat_level > v(logic_mid)[0]
+let code = magnitude*(1 - 2*(sign == 0))
+
+echo "vos_uv = $&vos_uv"
+echo "t_us = $&t_us"
+echo "after_uv = $&after_uv"
+echo "before_uv = $&before_uv"
+echo "code = $&code"
+echo "saturated = $&saturated"
+.endc
+.end

@@ -1,0 +1,60 @@
+islet supply currents, active and in power-down
+.include $ROOT/spice/islet_analog.spice
+.include $ROOT/spice/islet_logic.spice
+.include $ROOT/spice/islet.spice
+.option method=gear reltol=1e-4
+
+* Supplies and reference
+Vdd vdd 0 {vdd}
+Vlogic vdd_logic 0 {vdd_logic}
+Vref vref_source 0 {vdd/2}
+Rref vref_source vref 1k
+
+* Clock at 4 MHz with 2 ns edges, stopped at 25 us
+Vclk clk_source 0 pulse(0 {vdd_logic} 100n 2n 2n 123n 250n 99)
+Rclk clk_source clk 200
+
+* Reset, enable and calibrate, then power down at 25 us with the clock stopped
+Vrst rst_source 0 pwl(0 0 0.5u 0 0.502u {vdd_logic})
+Rrst rst_source rst_n 200
+Ven en_source 0 pwl(0 0 1u 0 1.002u {vdd_logic} 25u {vdd_logic} 25.002u 0)
+Ren en_source en 200
+Vtest test 0 0
+Vmid logic_mid 0 {vdd_logic/2}
+
+* Follower at mid-supply through 1 kohm, 10 pF load
+Vin in_source 0 {vdd/2}
+Rin in_source inp 1k
+Rfeedback out inn 1
+Cload out 0 10p
+Csdo sdo 0 5f
+Cready ready 0 5f
+Csat sat 0 5f
+
+Xdut inp inn out vref clk rst_n en test sdo ready sat vdd vdd_logic 0 islet
+
+.control
+save i(Vdd) i(Vlogic) xdut.cal logic_mid
+
+* Normal operation after calibration, then power-down
+tran 5n 60u
+meas tran finished when v(xdut.cal)=v(logic_mid) fall=1
+meas tran active avg i(Vdd) from=22u to=24u
+meas tran powered_down avg i(Vdd) from=55u to=60u
+meas tran logic_leak avg i(Vlogic) from=55u to=60u
+let active_ua = -active*1e6
+let pd_na = -powered_down*1e9
+let logic_na = -logic_leak*1e9
+echo "active_ua = $&active_ua"
+echo "pd_na = $&pd_na"
+echo "logic_na = $&logic_na"
+
+* Analog supply alone, logic supply at 0 V
+alter Vlogic dc=0
+alter Vmid dc=0
+tran 5n 30u
+meas tran unpowered_logic avg i(Vdd) from=25u to=30u
+let pd_na = -unpowered_logic*1e9
+echo "pd_na = $&pd_na"
+.endc
+.end

@@ -1,0 +1,104 @@
+* islet analog core
+
+* Estimated wire loads, one subcircuit a leaf
+* A drawn leaf drops its subcircuit here, so that its extraction alone
+* carries its wiring. Values are routing estimates of about 0.1 fF/um.
+.subckt islet_pair_wires dl dr tapl tapr inp inn out vss
+Cdl dl vss 8f
+Cdr dr vss 8f
+Ctapl tapl vss 5f
+Ctapr tapr vss 5f
+Cinp inp vss 20f
+Cinn inn vss 20f
+Cout out vss 20f
+.ends
+
+.subckt islet_trim_wires tapl tapr dl dr vbn vcasn vss
+Ctapl tapl vss 10f
+Ctapr tapr vss 10f
+Cdl dl vss 10f
+Cdr dr vss 10f
+Cvbn vbn vss 150f
+Cvcasn vcasn vss 30f
+.ends
+
+.subckt islet_stage2_wires dl dr out vbp vss
+Cdl dl vss 5f
+Cdr dr vss 5f
+Cout out vss 30f
+Cvbp vbp vss 40f
+.ends
+
+.subckt islet_bias_wires vbn vcasn vbp bias_ok vss
+Cvbn vbn vss 50f
+Cvcasn vcasn vss 30f
+Cvbp vbp vss 40f
+Cok bias_ok vss 20f
+.ends
+
+.subckt islet_comp_wires out vref cmp vss
+Cout out vss 10f
+Cvref vref vss 20f
+Ccmp cmp vss 20f
+.ends
+
+.subckt islet_ls_wires out outb vss
+Cout out vss 15f
+Coutb outb vss 15f
+.ends
+
+* Analog core with its level shifters
+* Control inputs are at the logic level. The power-down shifter takes pd_n,
+* so that a shifter left at its default with no logic supply powers down.
+.subckt islet_analog inp inn out vref pd_n_l cal_l pre_l strobe_l half_l sign_l
++ mag0_l mag1_l mag2_l mag3_l mag4_l mag5_l mag6_l cmp bias_ok vdd vdd_logic vss
+
+* Level shifters
+Xlpd pd_n_l pd_n pd vdd vdd_logic vss islet_ls
+Xlcal cal_l cal cal_n vdd vdd_logic vss islet_ls
+Xlpre pre_l pre pre_n vdd vdd_logic vss islet_ls
+Xlstrobe strobe_l strobe strobe_n vdd vdd_logic vss islet_ls
+Xlhalf half_l half half_n vdd vdd_logic vss islet_ls
+Xlsign sign_l sign sign_n vdd vdd_logic vss islet_ls
+Xlb0 mag0_l b0 b0_n vdd vdd_logic vss islet_ls
+Xlb1 mag1_l b1 b1_n vdd vdd_logic vss islet_ls
+Xlb2 mag2_l b2 b2_n vdd vdd_logic vss islet_ls
+Xlb3 mag3_l b3 b3_n vdd vdd_logic vss islet_ls
+Xlb4 mag4_l b4 b4_n vdd vdd_logic vss islet_ls
+Xlb5 mag5_l b5 b5_n vdd vdd_logic vss islet_ls
+Xlb6 mag6_l b6 b6_n vdd vdd_logic vss islet_ls
+Xwpd pd_n pd vss islet_ls_wires
+Xwcal cal cal_n vss islet_ls_wires
+Xwpre pre pre_n vss islet_ls_wires
+Xwstrobe strobe strobe_n vss islet_ls_wires
+Xwhalf half half_n vss islet_ls_wires
+Xwsign sign sign_n vss islet_ls_wires
+Xwb0 b0 b0_n vss islet_ls_wires
+Xwb1 b1 b1_n vss islet_ls_wires
+Xwb2 b2 b2_n vss islet_ls_wires
+Xwb3 b3 b3_n vss islet_ls_wires
+Xwb4 b4 b4_n vss islet_ls_wires
+Xwb5 b5 b5_n vss islet_ls_wires
+Xwb6 b6 b6_n vss islet_ls_wires
+
+* Bias
+Xbias pd_n pd vbn vcasn vbp bias_ok vdd vdd_logic vss islet_bias
+Xwbias vbn vcasn vbp bias_ok vss islet_bias_wires
+
+* Input pair with tapped loads
+Xpair inp inn vref cal cal_n pre pre_n out vbn vcasn dl dr tapl tapr vdd vss islet_pair
+Xwpair dl dr tapl tapr inp inn out vss islet_pair_wires
+
+* Trim array
+Xtrim sign sign_n b0 b0_n b1 b1_n b2 b2_n b3 b3_n b4 b4_n b5 b5_n b6 b6_n half half_n
++ vbn vcasn tapl tapr dl dr vdd vss islet_trim
+Xwtrim tapl tapr dl dr vbn vcasn vss islet_trim_wires
+
+* Second stage and output
+Xstage2 dl dr out cal cal_n pre pre_n pd vbp vdd vss islet_stage2
+Xwstage2 dl dr out vbp vss islet_stage2_wires
+
+* Comparator
+Xcomp out vref strobe strobe_n cal cal_n vbp cmp vdd vdd_logic vss islet_comp
+Xwcomp out vref cmp vss islet_comp_wires
+.ends
