@@ -2,7 +2,7 @@ islet power-up calibration, follower at mid-supply
 .include $ROOT/spice/islet_analog.spice
 .include $ROOT/spice/islet_logic.spice
 .include $ROOT/spice/islet.spice
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3 klu
 
 * Supplies and reference
 Vdd vdd 0 {vdd}
@@ -10,13 +10,15 @@ Vlogic vdd_logic 0 {vdd_logic}
 Vref vref_source 0 {vdd/2}
 Rref vref_source vref 1k
 
-* Clock at 4 MHz with 2 ns edges, stopped at 30 us
-Vclk clk_source 0 pulse(0 {vdd_logic} 100n 2n 2n 123n 250n 120)
+* Clock at 4 MHz with edges of about 3 ns, stopped low at 22 us
+* A smooth source sets no breakpoints, which would cut the time step at every
+* edge and double the run time.
+Bclk clk_source 0 V = {vdd_logic}*0.5*(1 + tanh(12*sin(2*pi*4e6*(time - 100n))))*(time < 22.0375u)
 Rclk clk_source clk 200
 
 * Reset, then enable: calibrate, measure, then clear the code with the clock
 * stopped, so the analog wakes at code zero and shows the untrimmed offset
-Vrst rst_source 0 pwl(0 0 0.5u 0 0.502u {vdd_logic} 30.5u {vdd_logic} 30.502u 0 31u 0 31.002u {vdd_logic})
+Vrst rst_source 0 pwl(0 0 0.5u 0 0.502u {vdd_logic} 22.2u {vdd_logic} 22.202u 0 22.5u 0 22.502u {vdd_logic})
 Rrst rst_source rst_n 200
 Ven en_source 0 pwl(0 0 1u 0 1.002u {vdd_logic})
 Ren en_source en 200
@@ -35,8 +37,8 @@ Csat sat 0 5f
 Xdut inp inn out vref clk rst_n en test sdo ready sat vdd vdd_logic 0 islet
 
 .control
-save out inp en logic_mid xdut.cal xdut.sign xdut.mag0 xdut.mag1 xdut.mag2 xdut.mag3 xdut.mag4 xdut.mag5 xdut.mag6 xdut.sat
-tran 5n 40u
+save out inp en logic_mid sat xdut.cal xdut.sign xdut.mag0 xdut.mag1 xdut.mag2 xdut.mag3 xdut.mag4 xdut.mag5 xdut.mag6
+tran 50n 26u
 
 * Calibration time, enable to the end of cal
 meas tran enabled when v(en)=v(logic_mid) rise=1
@@ -44,10 +46,10 @@ meas tran finished when v(xdut.cal)=v(logic_mid) fall=1
 let t_us = (finished - enabled)*1e6
 
 * Offset after calibration, and at code zero
-meas tran out_after avg v(out) from=26u to=30u
-meas tran in_after avg v(inp) from=26u to=30u
-meas tran out_before avg v(out) from=38u to=40u
-meas tran in_before avg v(inp) from=38u to=40u
+meas tran out_after avg v(out) from=20.5u to=22u
+meas tran in_after avg v(inp) from=20.5u to=22u
+meas tran out_before avg v(out) from=25u to=26u
+meas tran in_before avg v(inp) from=25u to=26u
 let after_uv = (out_after - in_after)*1e6
 let before_uv = (out_before - in_before)*1e6
 let vos_uv = abs(after_uv)
@@ -56,15 +58,15 @@ let vos_uv = abs(after_uv)
 let magnitude = 0
 let weight = 1
 foreach bit 0 1 2 3 4 5 6
-  meas tran level$bit find v(xdut.mag$bit) at=29u
-  let magnitude = magnitude + weight*(level$bit > v(logic_mid)[0])
+  meas tran level$bit find v(xdut.mag$bit) at=21.9u
+  let magnitude = magnitude + weight*(level$bit gt v(logic_mid)[0])
   let weight = weight*2
 end
-meas tran sign_level find v(xdut.sign) at=29u
-meas tran sat_level find v(xdut.sat) at=29u
-let sign = sign_level > v(logic_mid)[0]
-let saturated = sat_level > v(logic_mid)[0]
-let code = magnitude*(1 - 2*(sign == 0))
+meas tran sign_level find v(xdut.sign) at=21.9u
+meas tran sat_level find v(sat) at=21.9u
+let sign = sign_level gt v(logic_mid)[0]
+let saturated = sat_level gt v(logic_mid)[0]
+let code = magnitude*(1 - 2*(sign eq 0))
 
 echo "vos_uv = $&vos_uv"
 echo "t_us = $&t_us"

@@ -2,7 +2,7 @@ islet supply currents, active and in power-down
 .include $ROOT/spice/islet_analog.spice
 .include $ROOT/spice/islet_logic.spice
 .include $ROOT/spice/islet.spice
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3 klu
 
 * Supplies and reference
 Vdd vdd 0 {vdd}
@@ -10,8 +10,8 @@ Vlogic vdd_logic 0 {vdd_logic}
 Vref vref_source 0 {vdd/2}
 Rref vref_source vref 1k
 
-* Clock at 4 MHz with 2 ns edges, stopped at 25 us
-Vclk clk_source 0 pulse(0 {vdd_logic} 100n 2n 2n 123n 250n 99)
+* Clock at 4 MHz with edges of about 3 ns, stopped low before the power-down
+Bclk clk_source 0 V = {vdd_logic}*0.5*(1 + tanh(12*sin(2*pi*4e6*(time - 100n))))*(time < 24.7875u)
 Rclk clk_source clk 200
 
 * Reset, enable and calibrate, then power down at 25 us with the clock stopped
@@ -37,7 +37,7 @@ Xdut inp inn out vref clk rst_n en test sdo ready sat vdd vdd_logic 0 islet
 save i(Vdd) i(Vlogic) xdut.cal logic_mid
 
 * Normal operation after calibration, then power-down
-tran 5n 60u
+tran 50n 60u
 meas tran finished when v(xdut.cal)=v(logic_mid) fall=1
 meas tran active avg i(Vdd) from=22u to=24u
 meas tran powered_down avg i(Vdd) from=55u to=60u
@@ -52,7 +52,7 @@ echo "logic_na = $&logic_na"
 * Analog supply alone, logic supply at 0 V
 alter Vlogic dc=0
 alter Vmid dc=0
-tran 5n 30u
+tran 50n 30u
 meas tran unpowered_logic avg i(Vdd) from=25u to=30u
 let pd_na = -unpowered_logic*1e9
 echo "pd_na = $&pd_na"

@@ -58,7 +58,7 @@ option temp=27
 op
 let result = v(run)
 set high = "$&result"
-let result = (v(out) - v(inp)) > 0
+let result = (v(out) - v(inp)) gt 0
 set sign = "$&result"
 let result = $sign*$high
 set level = "$&result"
@@ -67,7 +67,7 @@ alter Vhalf dc=$high
 foreach bit 6 5 4 3 2 1 0
   alter Vb$bit dc=$high
   op
-  let result = (((v(out) - v(inp)) > 0) == $sign)*$high
+  let result = (((v(out) - v(inp)) gt 0) eq $sign)*$high
   set level = "$&result"
   alter Vb$bit dc=$level
 end
@@ -88,7 +88,7 @@ set hot = "$&result"
 let cold_slope = abs($room - $cold)/67
 let hot_slope = abs($hot - $room)/58
 let uv_per_c = cold_slope
-if hot_slope > cold_slope
+if hot_slope gt cold_slope
   let uv_per_c = hot_slope
 end
 let room_uv = $room

@@ -95,7 +95,7 @@ Xtrim sign sign_n b0 b0_n b1 b1_n b2 b2_n b3 b3_n b4 b4_n b5 b5_n b6 b6_n half h
 Xwtrim tapl tapr dl dr vbn vcasn vss islet_trim_wires
 
 * Second stage and output
-Xstage2 dl dr out cal cal_n pre pre_n pd vbp vdd vss islet_stage2
+Xstage2 dl dr out cal cal_n pre pre_n pd vbp vref vdd vss islet_stage2
 Xwstage2 dl dr out vbp vss islet_stage2_wires
 
 * Comparator

@@ -9,6 +9,7 @@ pin in pre
 pin in pre_n
 pin in pd
 pin in vbp
+pin inout vref
 pin inout vdd
 pin inout vss
 
@@ -48,9 +49,16 @@ device MO pmos_hv {d out g x s vdd b vdd} {w=240u l=0.45u ng=16} {200 uA near we
 device MS nmos_hv {d out g nb s vss b vss} {w=100u l=2u ng=8} {40 times the local diode}
 
 # Miller compensation and its switch
-device MML1 nmos_hv {d x g cal_n s zr b vss} {w=10u l=0.45u} {closed in normal operation}
-device MML2 pmos_hv {d x g cal s zr b vdd} {w=20u l=0.45u}
-device MMP1 nmos_hv {d x g pre s zr b vss} {w=10u l=0.45u} {also closed during the preset, which runs as a follower}
-device MMP2 pmos_hv {d x g pre_n s zr b vdd} {w=20u l=0.45u}
-device RZ rppd {p zr m m body vss} {w=4u l=8u} {520 ohm with the switch, about 1/gm of the output device}
-device CC cmim {c0 m c1 out} {w=46u l=46u} {3.2 pF for a UGB near 6 MHz}
+# The switch sits on the output side of Cc, so its charge goes into a plate
+# that is held by a low impedance, not into the high-impedance gate node x.
+# In calibration the plate is held at vref, the operating level of out.
+device RZ rppd {p x m m body vss} {w=4u l=4u} {about 300 ohm, with the switch near 1/gm of the output device}
+device CC cmim {c0 m c1 q} {w=46u l=46u} {3.2 pF for a UGB near 6 MHz}
+device MQO1 nmos_hv {d q g cal_n s out b vss} {w=10u l=0.45u} {closed in normal operation, part of the zero resistance}
+device MQO2 pmos_hv {d q g cal s out b vdd} {w=20u l=0.45u}
+device MQP1 nmos_hv {d q g pre s out b vss} {w=4u l=0.45u} {also closed during the preset, which runs as a follower}
+device MQP2 pmos_hv {d q g pre_n s out b vdd} {w=8u l=0.45u}
+device MQR1 nmos_hv {d q g cal s qr b vss} {w=4u l=0.45u} {holds the plate at vref while out integrates}
+device MQR2 pmos_hv {d q g cal_n s qr b vdd} {w=8u l=0.45u}
+device MQR3 nmos_hv {d qr g pre_n s vref b vss} {w=4u l=0.45u} {opens during the preset}
+device MQR4 pmos_hv {d qr g pre s vref b vdd} {w=8u l=0.45u}
