@@ -1,7 +1,5 @@
 islet_bias start-up bench
 
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-
 * Case timing, set from .control through alterparam
 .param ramp=1u
 .param dip=0
@@ -71,7 +69,7 @@ XLOAD ok_b bias_ok vdd_logic 0 sg13g2_inv_2
 .option method=gear reltol=1e-4
 
 .control
-save v(vdd) v(vdd_logic) v(bias_ok) v(vcasn) i(vtail) i(vcell) i(vunit) i(vload_p)
+save v(vdd) v(vdd_logic) v(bias_ok) v(vbn) v(vcasn) v(vbp) i(vtail) i(vcell) i(vunit) i(vload_p)
 
 foreach case 1 2 3 4 5
 
@@ -84,7 +82,7 @@ foreach case 1 2 3 4 5
   alterparam trelease = 0.5u
   let tref = 2u
   let tstop = 12u
-  let tmax = 5n
+  let tmax = 10n
   if $case = 1
     echo "* case 1: vdd ramps in 1 us, vdd_logic up, pd_n follows vdd"
   end
@@ -116,7 +114,7 @@ foreach case 1 2 3 4 5
     alterparam trelease = 102u
     let tref = 102u
     let tstop = 112u
-    let tmax = 10n
+    let tmax = 20n
   end
   reset
   tran 1n $&tstop 0 $&tmax
@@ -147,6 +145,9 @@ foreach case 1 2 3 4 5
   echo "ok_early_v = $&early_v"
 
   if $case = 1
+    let novdd_v = 1
+    meas tran novdd_v max v(bias_ok) from=0 to=1u
+    echo "ok_novdd_v = $&novdd_v"
     meas tran unit_ua avg i(vunit) from=$&tfinal to=$&tstop
     meas tran vbp_ua avg i(vload_p) from=$&tfinal to=$&tstop
     meas tran run_ua avg i(vcell) from=$&tfinal to=$&tstop
@@ -180,6 +181,16 @@ foreach case 1 2 3 4 5
     meas tran pd_na avg i(vcell) from=80u to=100u
     let pd_na = 1e9 * pd_na
     echo "pd_na = $&pd_na"
+    meas tran pd_vbn avg v(vbn) from=80u to=100u
+    meas tran pd_vcasn avg v(vcasn) from=80u to=100u
+    meas tran pd_vbp avg v(vbp) from=80u to=100u
+    meas tran pd_vdd avg v(vdd) from=80u to=100u
+    let pd_vbn_mv = 1e3 * pd_vbn
+    let pd_vcasn_mv = 1e3 * pd_vcasn
+    let pd_vbp_mv = 1e3 * (pd_vdd - pd_vbp)
+    echo "pd_vbn_mv = $&pd_vbn_mv"
+    echo "pd_vcasn_mv = $&pd_vcasn_mv"
+    echo "pd_vbp_mv = $&pd_vbp_mv"
   end
 
   destroy all

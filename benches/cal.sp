@@ -2,7 +2,7 @@ islet power-up calibration, follower at mid-supply
 .include $ROOT/spice/islet_analog.spice
 .include $ROOT/spice/islet_logic.spice
 .include $ROOT/spice/islet.spice
-.option method=gear reltol=1e-3 klu
+.option method=gear reltol=1e-4 klu
 
 * Supplies and reference
 Vdd vdd 0 {vdd}
@@ -46,12 +46,11 @@ meas tran finished when v(xdut.cal)=v(logic_mid) fall=1
 let t_us = (finished - enabled)*1e6
 
 * Offset after calibration, and at code zero
-meas tran out_after avg v(out) from=20.5u to=22u
-meas tran in_after avg v(inp) from=20.5u to=22u
-meas tran out_before avg v(out) from=25u to=26u
-meas tran in_before avg v(inp) from=25u to=26u
-let after_uv = (out_after - in_after)*1e6
-let before_uv = (out_before - in_before)*1e6
+let offset = v(out) - v(inp)
+meas tran offset_after avg offset from=20.5u to=22u
+meas tran offset_before avg offset from=25u to=26u
+let after_uv = offset_after*1e6
+let before_uv = offset_before*1e6
 let vos_uv = abs(after_uv)
 
 * Code held after calibration

@@ -40,8 +40,17 @@ Rfeedback out inn 1
 .control
 noise v(out) Vin dec 20 10 100meg
 setplot noise1
-meas noise density find inoise_spectrum at=10k
-let en_nv = density*1e9
+* Read the density at 10 kHz, a point of the sweep
+let f = frequency
+let k = 0
+while f[k] lt 9999
+  let k = k + 1
+end
+if abs(f[k] - 1e4) gt 1
+  echo "noise: 10 kHz is not a point of the sweep"
+  quit 1
+end
+let en_nv = inoise_spectrum[k]*1e9
 echo "en_nv = $&en_nv"
 
 * Decision noise estimate
@@ -49,7 +58,6 @@ echo "en_nv = $&en_nv"
 * the input noise by sinc squared, so its rms sums the input density over
 * frequency with that weight.
 let window = 1.25e-6
-let f = frequency
 let x = pi*f*window
 let weight = (sin(x)/x)^2
 let density2 = inoise_spectrum^2*weight
