@@ -2,7 +2,7 @@ islet power-up calibration, follower at mid-supply
 .include $ROOT/spice/islet_analog.spice
 .include $ROOT/spice/islet_logic.spice
 .include $ROOT/spice/islet.spice
-.option method=gear reltol=1e-4 klu
+.option method=gear reltol=1e-4 klu rshunt=1e12
 
 * Supplies and reference
 Vdd vdd 0 {vdd}

@@ -45,10 +45,22 @@ Xls_stb stb_l strobe strobe_n vdd_aux vlog_aux 0 islet_ls
 Xdut inp inn strobe strobe_n cal cal_n vbp cmp vdd_c vlog_c 0 islet_comp
 Xload cmp_y cmp vlog_aux 0 sg13g2_inv_2
 
-.option method=gear reltol=1e-4
+* Second comparator, cal held low and vbp at vss, strobed with the first
+Vdd_z vdd_z 0 {vdd}
+Vlog_z vlog_z 0 {vdd_logic}
+Xbuf_z cal_zl 0 vlog_aux 0 sg13g2_buf_2
+Xls_z cal_zl cal_z cal_zn vdd_aux vlog_aux 0 islet_ls
+Rinp_z srcp inp_z 1k
+Rinn_z cm inn_z 1k
+Xdut_z inp_z inn_z strobe strobe_n cal_z cal_zn 0 cmp_z vdd_z vlog_z 0 islet_comp
+Xload_z cmp_zy cmp_z vlog_aux 0 sg13g2_inv_2
+
+* Shunt every node with 1e15 ohm so that the operating point converges at
+* cm_shift=-0.3, ss_cold. The shunts add a few fA, far below the off current.
+.option method=gear reltol=1e-4 rshunt=1e15
 
 .control
-save v(vdd_c) v(vlog_c) v(strobe) v(cal) v(cmp) v(inp) v(inn) v(srcp) v(cm) i(vdd_c) i(vlog_c) i(vkp) i(vkn)
+save v(vdd_c) v(vlog_c) v(strobe) v(cal) v(cmp) v(inp) v(inn) v(srcp) v(cm) i(vdd_c) i(vlog_c) i(vkp) i(vkn) v(cmp_z) i(vdd_z) i(vlog_z)
 tran 0.1n 46u 0 1n
 
 * Read back the supplies
@@ -89,7 +101,8 @@ echo "t_decide100_ns = $&t_decide100_ns"
 * Check that cmp stays at 0 while cal is low
 meas tran off_max1 max v(cmp) from=0.1u to=7.9u
 meas tran off_max2 max v(cmp) from=40.3u to=46u
-let cmp_off_v = max(off_max1, off_max2)
+meas tran off_max3 max v(cmp_z) from=0.1u to=46u
+let cmp_off_v = max(max(off_max1, off_max2), off_max3)
 echo "cmp_off_v = $&cmp_off_v"
 
 * Find the input at which a rising ramp first reads 1
@@ -122,5 +135,9 @@ let i_on_ua = -1e6 * (i_on_hv + i_on_lv)
 let i_off_na = -1e9 * max(i_off1_hv + i_off1_lv, i_off2_hv + i_off2_lv)
 echo "i_on_ua = $&i_on_ua"
 echo "i_off_na = $&i_off_na"
+meas tran i_z_hv avg i(vdd_z) from=1u to=46u
+meas tran i_z_lv avg i(vlog_z) from=1u to=46u
+let i_off_vbp0_na = -1e9 * (i_z_hv + i_z_lv)
+echo "i_off_vbp0_na = $&i_off_vbp0_na"
 .endc
 .end
