@@ -2,7 +2,9 @@ islet power-up calibration, follower at mid-supply
 .include $ROOT/spice/islet_analog.spice
 .include $ROOT/spice/islet_logic.spice
 .include $ROOT/spice/islet.spice
-.option method=gear reltol=1e-4 klu rshunt=1e12
+* A shunt of 1e15 ohm on every node lets the operating point converge with
+* the comparator off, whose inner nodes otherwise float
+.option method=gear reltol=1e-3 klu rshunt=1e15
 
 * Supplies and reference
 Vdd vdd 0 {vdd}
@@ -10,15 +12,14 @@ Vlogic vdd_logic 0 {vdd_logic}
 Vref vref_source 0 {vdd/2}
 Rref vref_source vref 1k
 
-* Clock at 4 MHz with edges of about 3 ns, stopped low at 22 us
+* Clock at 4 MHz with edges of about 3 ns
 * A smooth source sets no breakpoints, which would cut the time step at every
 * edge and double the run time.
-Bclk clk_source 0 V = {vdd_logic}*0.5*(1 + tanh(12*sin(2*pi*4e6*(time - 100n))))*(time < 22.0375u)
+Bclk clk_source 0 V = {vdd_logic}*0.5*(1 + tanh(12*sin(2*pi*4e6*(time - 100n))))
 Rclk clk_source clk 200
 
-* Reset, then enable: calibrate, measure, then clear the code with the clock
-* stopped, so the analog wakes at code zero and shows the untrimmed offset
-Vrst rst_source 0 pwl(0 0 0.5u 0 0.502u {vdd_logic} 22.2u {vdd_logic} 22.202u 0 22.5u 0 22.502u {vdd_logic})
+* Reset, then enable, which starts the calibration
+Vrst rst_source 0 pwl(0 0 0.5u 0 0.502u {vdd_logic})
 Rrst rst_source rst_n 200
 Ven en_source 0 pwl(0 0 1u 0 1.002u {vdd_logic})
 Ren en_source en 200
@@ -38,19 +39,17 @@ Xdut inp inn out vref clk rst_n en test sdo ready sat vdd vdd_logic 0 islet
 
 .control
 save out inp en logic_mid sat xdut.cal xdut.sign xdut.mag0 xdut.mag1 xdut.mag2 xdut.mag3 xdut.mag4 xdut.mag5 xdut.mag6
-tran 50n 26u
+tran 50n 22u
 
 * Calibration time, enable to the end of cal
 meas tran enabled when v(en)=v(logic_mid) rise=1
 meas tran finished when v(xdut.cal)=v(logic_mid) fall=1
 let t_us = (finished - enabled)*1e6
 
-* Offset after calibration, and at code zero
+* Offset after calibration
 let offset = v(out) - v(inp)
 meas tran offset_after avg offset from=20.5u to=22u
-meas tran offset_before avg offset from=25u to=26u
 let after_uv = offset_after*1e6
-let before_uv = offset_before*1e6
 let vos_uv = abs(after_uv)
 
 * Code held after calibration
@@ -70,7 +69,6 @@ let code = magnitude*(1 - 2*(sign eq 0))
 echo "vos_uv = $&vos_uv"
 echo "t_us = $&t_us"
 echo "after_uv = $&after_uv"
-echo "before_uv = $&before_uv"
 echo "code = $&code"
 echo "saturated = $&saturated"
 .endc

@@ -2,7 +2,9 @@ islet supply currents, active and in power-down
 .include $ROOT/spice/islet_analog.spice
 .include $ROOT/spice/islet_logic.spice
 .include $ROOT/spice/islet.spice
-.option method=gear reltol=1e-3 klu
+* A shunt of 1e15 ohm on every node lets the operating point converge with
+* the comparator off, whose inner nodes otherwise float
+.option method=gear reltol=1e-4 klu rshunt=1e15
 
 * Supplies and reference
 Vdd vdd 0 {vdd}
@@ -37,11 +39,11 @@ Xdut inp inn out vref clk rst_n en test sdo ready sat vdd vdd_logic 0 islet
 save i(Vdd) i(Vlogic) xdut.cal logic_mid
 
 * Normal operation after calibration, then power-down
-tran 50n 60u
+tran 50n 40u
 meas tran finished when v(xdut.cal)=v(logic_mid) fall=1
 meas tran active avg i(Vdd) from=22u to=24u
-meas tran powered_down avg i(Vdd) from=55u to=60u
-meas tran logic_leak avg i(Vlogic) from=55u to=60u
+meas tran powered_down avg i(Vdd) from=35u to=40u
+meas tran logic_leak avg i(Vlogic) from=35u to=40u
 let active_ua = -active*1e6
 let pd_na = -powered_down*1e9
 let logic_na = -logic_leak*1e9

@@ -1,6 +1,8 @@
 islet offset drift after a calibration at 27 C
 .include $ROOT/spice/islet_analog.spice
-.option method=gear reltol=1e-4
+* A shunt of 1e15 ohm on every node lets the operating point converge with
+* the comparator off, whose inner nodes otherwise float
+.option method=gear reltol=1e-4 rshunt=1e15
 
 * Supplies and reference
 Vdd vdd 0 {vdd}

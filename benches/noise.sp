@@ -1,6 +1,8 @@
 islet input noise, follower at mid-supply
 .include $ROOT/spice/islet_analog.spice
-.option method=gear reltol=1e-4
+* A shunt of 1e15 ohm on every node lets the operating point converge with
+* the comparator off, whose inner nodes otherwise float
+.option method=gear reltol=1e-4 rshunt=1e15
 * KLU breaks .noise, so the deck keeps the default solver
 
 * Supplies and reference

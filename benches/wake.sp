@@ -1,6 +1,8 @@
 islet wake-up from a long power-down, follower into 10 pF
 .include $ROOT/spice/islet_analog.spice
-.option method=gear reltol=1e-4
+* A shunt of 1e15 ohm on every node lets the operating point converge with
+* the comparator off, whose inner nodes otherwise float
+.option method=gear reltol=1e-4 rshunt=1e15
 
 * Supplies and reference
 Vdd vdd 0 {vdd}
