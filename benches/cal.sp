@@ -4,12 +4,14 @@ islet power-up calibration, follower at mid-supply
 .include $ROOT/spice/islet.spice
 * A shunt of 1e15 ohm on every node lets the operating point converge with
 * the comparator off, whose inner nodes otherwise float
-.option method=gear reltol=1e-3 klu rshunt=1e15
+.option method=gear reltol=1e-3 rshunt=1e15
 
-* Supplies and reference
-Vdd vdd 0 {vdd}
-Vlogic vdd_logic 0 {vdd_logic}
-Vref vref_source 0 {vdd/2}
+* Supplies and reference, ramped up together in 1 us
+* The run starts from zero supplies, as at power-up. An operating point with
+* the supplies up does not converge at the extreme corners.
+Vdd vdd 0 pwl(0 0 0.1u 0 1.1u {vdd})
+Vlogic vdd_logic 0 pwl(0 0 0.1u 0 1.1u {vdd_logic})
+Vref vref_source 0 pwl(0 0 0.1u 0 1.1u {vdd/2})
 Rref vref_source vref 1k
 
 * Clock at 4 MHz with edges of about 3 ns
@@ -19,15 +21,15 @@ Bclk clk_source 0 V = {vdd_logic}*0.5*(1 + tanh(12*sin(2*pi*4e6*(time - 100n))))
 Rclk clk_source clk 200
 
 * Reset, then enable, which starts the calibration
-Vrst rst_source 0 pwl(0 0 0.5u 0 0.502u {vdd_logic})
+Vrst rst_source 0 pwl(0 0 1.5u 0 1.502u {vdd_logic})
 Rrst rst_source rst_n 200
-Ven en_source 0 pwl(0 0 1u 0 1.002u {vdd_logic})
+Ven en_source 0 pwl(0 0 2u 0 2.002u {vdd_logic})
 Ren en_source en 200
 Vtest test 0 0
 Vmid logic_mid 0 {vdd_logic/2}
 
 * Follower at mid-supply through 1 kohm, 10 pF load
-Vin in_source 0 {vdd/2}
+Vin in_source 0 pwl(0 0 0.1u 0 1.1u {vdd/2})
 Rin in_source inp 1k
 Rfeedback out inn 1
 Cload out 0 10p
@@ -39,7 +41,7 @@ Xdut inp inn out vref clk rst_n en test sdo ready sat vdd vdd_logic 0 islet
 
 .control
 save out inp en logic_mid sat xdut.cal xdut.sign xdut.mag0 xdut.mag1 xdut.mag2 xdut.mag3 xdut.mag4 xdut.mag5 xdut.mag6
-tran 50n 22u
+tran 50n 23u
 
 * Calibration time, enable to the end of cal
 meas tran enabled when v(en)=v(logic_mid) rise=1
@@ -47,26 +49,27 @@ meas tran finished when v(xdut.cal)=v(logic_mid) fall=1
 let t_us = (finished - enabled)*1e6
 
 * Offset after calibration
+* The transient has no device noise, so the post step adds the decision noise
 let offset = v(out) - v(inp)
-meas tran offset_after avg offset from=20.5u to=22u
+meas tran offset_after avg offset from=21.5u to=23u
 let after_uv = offset_after*1e6
-let vos_uv = abs(after_uv)
+let transient_uv = abs(after_uv)
 
 * Code held after calibration
 let magnitude = 0
 let weight = 1
 foreach bit 0 1 2 3 4 5 6
-  meas tran level$bit find v(xdut.mag$bit) at=21.9u
+  meas tran level$bit find v(xdut.mag$bit) at=22.9u
   let magnitude = magnitude + weight*(level$bit gt v(logic_mid)[0])
   let weight = weight*2
 end
-meas tran sign_level find v(xdut.sign) at=21.9u
-meas tran sat_level find v(sat) at=21.9u
+meas tran sign_level find v(xdut.sign) at=22.9u
+meas tran sat_level find v(sat) at=22.9u
 let sign = sign_level gt v(logic_mid)[0]
 let saturated = sat_level gt v(logic_mid)[0]
 let code = magnitude*(1 - 2*(sign eq 0))
 
-echo "vos_uv = $&vos_uv"
+echo "transient_uv = $&transient_uv"
 echo "t_us = $&t_us"
 echo "after_uv = $&after_uv"
 echo "code = $&code"

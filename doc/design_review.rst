@@ -146,8 +146,9 @@ the design as it stands.
    * - C3
      - The cal bench judges a noise-free transient offset against the full
        150 uV, although the budget needs up to 29 uV of decision noise.
-     - open, listed
-     - The noise bench prints the three-sigma decision noise
-       (``decision_uv``), but the cal bench does not add it to ``vos_uv``
-       yet. The row ``offset`` carries a pending note until the cal bench
-       adds it.
+     - fixed
+     - After each cal run, ``benches/cal_noise.tcl`` runs the noise bench's
+       follower through .noise in the same folder, with the same corner,
+       models and seed, and reports ``vos_uv`` as the absolute transient
+       offset plus the three-sigma decision noise. The offset rows judge that
+       sum at every corner and sample.

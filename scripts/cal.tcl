@@ -18,8 +18,8 @@ proc run_bench {bench} {
 }
 
 # Read the named figures from a run log
-proc read_figures {bench names} {
-    set log build/signoff/islet.sim.$bench/spec/$bench/tt/run.log
+proc read_figures {bench names {log_name run.log}} {
+    set log build/signoff/islet.sim.$bench/spec/$bench/tt/$log_name
     if {![file exists $log]} {
         puts stderr "cal: $log is missing"
         exit 1
@@ -43,10 +43,13 @@ run_bench raw
 read_figures raw {signed_uv}
 set figure(before_uv) $figure(signed_uv)
 run_bench cal
-read_figures cal {after_uv code saturated t_us vos_uv}
+read_figures cal {after_uv code saturated t_us transient_uv}
+read_figures cal {decision_uv vos_uv} post.log
 
 puts [format "offset before calibration  %9.1f uV (raw bench, code zero)" $figure(before_uv)]
 puts [format "offset after calibration   %9.1f uV" $figure(after_uv)]
+puts [format "decision noise (3 sigma)   %9.1f uV (.noise, same corner)" $figure(decision_uv)]
+puts [format "offset figure              %9.1f uV (|after| plus decision noise)" $figure(vos_uv)]
 puts [format "code                       %+6d LSB%s" [expr {round($figure(code))}] \
     [expr {$figure(saturated) > 0.5 ? ", saturated" : ""}]]
 puts [format "calibration time           %9.2f us, enable to final code" $figure(t_us)]

@@ -15,6 +15,7 @@ Fix
    The clock is a smooth source of the same 4 MHz with edges of about 3 ns,
    which sets no breakpoints. The step bound is 50 ns, and the run ends at
    26 us. A run at tt then took 2 minutes 40 seconds on one thread.
-   A looser tolerance (reltol of 1e-3) halved the time again, but let two
+   A looser tolerance (reltol of 1e-3) halved the time again. It let two
    of eight mismatch samples stop with "timestep too small" where the bias
-   cell powers down, so the benches keep 1e-4.
+   cell powered down, so the cal deck no longer powers down (see the note on
+   the calibration run's tolerances), and the other benches keep 1e-4.

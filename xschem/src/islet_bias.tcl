@@ -26,13 +26,17 @@ device MD2 nmos_hv {d core_n g pd s vss b vss} {w=1u l=0.45u} {power-down clamp}
 # has any current. MS6 keeps its channel charge off the sense node, which it
 # would otherwise drag below vss on a fast ramp. Power-down presets sense high
 # with the kick switched off, so the kick starts as soon as pd_n rises.
+# The long limiter's gate sits at vdd and a small switch under it takes pd_n:
+# with pd_n on the long gate, its 50 um2 coupled the power-down edge into the
+# kick node and drove it 1.7 V below vss.
 device MS1 nmos_hv {d sense g core_n s vss b vss} {w=4u l=1u} {trips at a few % of the core current}
 device MS2 pmos_hv {d pullup_low g vss s pullup b vdd} {w=0.5u l=150u} {0.3 uA, all the start-up draws while running}
 device MS3 pmos_hv {d pullup g pd s vdd b vdd} {w=1u l=0.45u} {off in power-down}
 device MS6 pmos_hv {d sense g vss s pullup_low b vdd} {w=0.5u l=1u} {cascode}
 device CS cmim {c0 sense c1 vdd} {w=3.2u l=3.2u} {15 fF, sense follows a fast ramp}
 device MS4 nmos_hv {d core_p g sense s kick b vss} {w=0.5u l=1u} {kick switch}
-device MS7 nmos_hv {d kick g pd_n s vss b vss} {w=0.5u l=100u} {limits the kick to about the core current, none in power-down}
+device MS7 nmos_hv {d kick g vdd s limit b vss} {w=0.5u l=100u} {limits the kick to about the core current}
+device MS8 nmos_hv {d limit g pd_n s vss b vss} {w=0.5u l=0.45u} {no kick in power-down}
 device MS5 pmos_hv {d sense g pd_n s vdd b vdd} {w=0.5u l=0.45u} {power-down preset}
 
 # Follower drive for the vbn line
