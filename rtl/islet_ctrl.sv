@@ -1,6 +1,10 @@
 // islet calibration control
 
-`timescale 1ns / 1ps
+`timescale 1ns / 1ns
+// The precision of 1 ns is the co-simulation's time quantum. When ngspice
+// rejects a time step after the logic has advanced, the shim reports any
+// step back longer than one quantum as an error, and steps of a fraction of
+// a nanosecond happen at every corner.
 
 module islet_ctrl (
     input  logic       clk,
@@ -133,8 +137,12 @@ module islet_ctrl (
             valid    <= 1'b0;
             test_run <= test;
             cal_q    <= 1'b1;
+            pre_q    <= 1'b1;
           end
 
+        // Settle as a follower, so the first decision starts from the
+        // balanced point and not from a rail, which one preset cycle at
+        // ss_cold does not recover.
         SETTLE: begin
           count <= count + 3'd1;
           if (count == SETTLE_LAST) begin

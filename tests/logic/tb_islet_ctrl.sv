@@ -153,7 +153,7 @@ module tb_islet_ctrl;
     pattern_ok = 1'b1;
     k = 0;
     while (cal === 1'b1 && k < 100) begin
-      if (pre !== (k >= 8 && (k - 8) % 7 == 0)) pattern_ok = 1'b0;
+      if (pre !== (k < 8 || (k - 8) % 7 == 0)) pattern_ok = 1'b0;
       if (strobe !== (k >= 8 && (k - 8) % 7 == 6)) pattern_ok = 1'b0;
       if (half !== (k >= 15)) pattern_ok = 1'b0;
       if (sdo !== 1'b0 || ready !== 1'b0 || pd_n !== 1'b1) pattern_ok = 1'b0;
