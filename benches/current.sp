@@ -2,9 +2,9 @@ islet supply currents, active and in power-down
 .include $ROOT/spice/islet_analog.spice
 .include $ROOT/spice/islet_logic.spice
 .include $ROOT/spice/islet.spice
-* A shunt of 1e15 ohm on every node lets the operating point converge with
-* the comparator off, whose inner nodes otherwise float
-.option method=gear reltol=1e-3 rshunt=1e15
+* A shunt of 1e12 ohm on every node gives the nodes that float in power-down,
+* or with the comparator off, a level, so the operating point converges
+.option method=gear reltol=1e-3 rshunt=1e12
 
 * Supplies and reference, ramped up together in 1 us
 * The run starts from zero supplies, as at power-up. An operating point with

@@ -1,8 +1,8 @@
 islet untrimmed offset, follower at code zero
 .include $ROOT/spice/islet_analog.spice
-* A shunt of 1e15 ohm on every node lets the operating point converge with
-* the comparator off, whose inner nodes otherwise float
-.option method=gear reltol=1e-4 rshunt=1e15
+* A shunt of 1e12 ohm on every node gives the nodes that float in power-down,
+* or with the comparator off, a level, so the operating point converges
+.option method=gear reltol=1e-4 rshunt=1e12
 
 * Supplies and reference
 Vdd vdd 0 {vdd}

@@ -9,15 +9,14 @@ Seen in
    the calibration to show the offset at code zero.
 
 Cause
-   The failing step lay where pd_n falls and the bias cell's core node
-   collapses, which under some mismatch draws the looser tolerance could
-   not follow. The time reversal most likely comes from the simulator
-   rejecting a time point after a digital event, which the co-simulator has
-   already passed and cannot undo. The tighter tolerance rejects more
-   points.
+   The two failures had separate causes, found later. The power-down edge
+   drove the bias cell's kick node below ground (see the note on the kick
+   node), and the time reversals came from the co-simulation's time
+   precision (see the note on the co-simulation time quantum). Neither
+   depends on the tolerance, which only changed how often they showed.
 
 Fix
-   The cal deck runs at reltol 1e-3 and ends once the code is held, 22 us
+   The cal deck runs at reltol 1e-3 and ends once the code is held, 23 us
    after start, without a power-down. The offset at code zero is taken from
-   the raw bench, which has the same nominal devices. Power-down and wake
-   are judged by the wake and current benches at reltol 1e-4.
+   the raw bench, which has the same nominal devices. Power-down is judged
+   by the current bench, after both causes were fixed.
