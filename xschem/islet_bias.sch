@@ -148,13 +148,13 @@ C {lab_pin.sym} 1580 720 0 0 {name=p95 lab=pd}
 C {lab_pin.sym} 1620 750 0 0 {name=p96 lab=vss}
 C {lab_pin.sym} 1620 720 0 0 {name=p97 lab=vss}
 T {power-down clamp} 1540 765 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 720 0 0 {name=MB1 w=4u l=4.5u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 720 0 0 {name=MB1 w=4u l=4.5u ng=4 model=sg13_hv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 2020 690 0 0 {name=p98 lab=vbp}
 C {lab_pin.sym} 1980 720 0 0 {name=p99 lab=core_n}
 C {lab_pin.sym} 2020 750 0 0 {name=p100 lab=vss}
 C {lab_pin.sym} 2020 720 0 0 {name=p101 lab=vss}
-T {four times MN1, so the 1.6 pF line settles within 0.3 us of a wake} 1940 765 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 960 0 0 {name=MB2 w=12.8u l=4u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+T {four fingers of MN1, so the 1.6 pF line settles within 0.3 us of a wake} 1940 765 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 960 0 0 {name=MB2 w=12.8u l=4u ng=4 model=sg13_hv_pmos spiceprefix=X m=1}
 C {lab_pin.sym} 20 990 0 0 {name=p102 lab=vbp}
 C {lab_pin.sym} -20 960 0 0 {name=p103 lab=vbp}
 C {lab_pin.sym} 20 930 0 0 {name=p104 lab=vdd}

@@ -16,7 +16,10 @@ Cause
 
 Fix
    MB1 and MB2 carry four times the core current (6.8 uA) at the same
-   current density, so vbp settles within 0.3 us. The wake at ss_cold is
-   then 1.62 us, 0.71 us at tt and 0.64 us at ff_hot (wake bench,
-   schematic), and the bias start-up stays within 0.45 to 0.53 us. The cost
-   is 5 uA more supply current.
+   current density, so vbp settles within 0.3 us. Both are drawn as four
+   fingers of the original width: a single 4 um MB1 has a different
+   threshold from the 1 um MN1 it copies, and it raised every current
+   taken from vbp by 8 %, the output stage's 200 uA among them (299 uA at
+   tt, against a limit of 300). With fingers the wake at ss_cold is 1.71 us,
+   0.73 us at tt and 0.69 us at ff_hot (wake bench, schematic), and the
+   supply current at tt rose by 5 uA to 282 uA (current bench).

@@ -51,8 +51,8 @@ device MD3 nmos_hv {d vbn g pd s vss b vss} {w=2u l=0.45u} {power-down clamp}
 device MD4 nmos_hv {d drive g pd s vss b vss} {w=1u l=0.45u} {power-down clamp}
 
 # PMOS gate line
-device MB1 nmos_hv {d vbp g core_n s vss b vss} {w=4u l=4.5u} {four times MN1, so the 1.6 pF line settles within 0.3 us of a wake}
-device MB2 pmos_hv {d vbp g vbp s vdd b vdd} {w=12.8u l=4u} {2 uA per square, as the stage-2 sources}
+device MB1 nmos_hv {d vbp g core_n s vss b vss} {w=4u l=4.5u ng=4} {four fingers of MN1, so the 1.6 pF line settles within 0.3 us of a wake}
+device MB2 pmos_hv {d vbp g vbp s vdd b vdd} {w=12.8u l=4u ng=4} {2 uA per square, as the stage-2 sources}
 device MD5 pmos_hv {d vbp g pd_n s vdd b vdd} {w=1u l=0.45u} {power-down clamp}
 
 # Line current check
