@@ -68,7 +68,8 @@ Findings on the plan
      - Integration of five cycles a decision, and the decision noise stated
        as an estimate from .noise.
      - Now: the noise bench prints ``decision_uv``, three sigma of the input
-       noise weighted by the integration window.
+       noise weighted by the integration window, and every cal run adds it
+       to its offset figure (C3 below).
    * - R6
      - With the clock stopped during a decision, or an en pulse shorter than a
        cycle, the logic never saw the power-down and stored a code from a
@@ -95,7 +96,9 @@ Findings on the plan
        state a long power-down leaves.
      - Now: the bias bench (judged on the tail current) and the wake bench at
        every corner. The bias bench loads the line with copies of the tail
-       and trim devices, not yet with the pair and trim leaves.
+       and trim devices, not yet with the pair and trim leaves. The PMOS
+       gate line vbp was found to be the slower one at ss_cold and now
+       carries four times the core current (see the design notes).
    * - R9
      - An edge kick gives a few nA on a 1 ms ramp, and no diode stack
        conducts at 3.0 V ss_cold and turns off at 3.6 V ff_hot.
