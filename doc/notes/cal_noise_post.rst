@@ -24,3 +24,8 @@ Fix
    absolute transient offset. At tt with nominal devices this gave
    27.7 uV + 44.5 uV = 72.2 uV (``signoff sim signoff/islet.toml cal
    --corner tt --samples 0``, schematic).
+
+The current bench had the same fault before it first ran: it measured the
+power-down current without vdd_logic in a second transient after an alter,
+which found the logic detached. It now powers up a second analog part with
+its controls at 0 V and no logic supply, in the same transient.

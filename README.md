@@ -28,25 +28,25 @@ The design is at its first cut: every block is transistors on the schematic, the
 
 The figures below come from one run of `signoff run signoff/islet.toml` on commit af5a7a6, on the schematic leaves with the estimated wire loads and no layout extracted. The verdict of that run was SIGNOFF OPEN, with every open item in `signoff/pending`. Each offset includes three sigma of the decision noise, taken from .noise at the same corner (45.2 uV at tt).
 
-| row | limit | result | worst at | status |
-|---|---|---|---|---|
-| offset after calibration, tt, 4 mismatch samples (function_tt) | at most 150 uV | 47.1 to 104.1 uV | tt sample 2 | met, schematic |
-| offset after calibration, nominal devices (function) | at most 150 uV | 48.7 to 73.3 uV | ss_cold | met, schematic |
-| offset after calibration, 8 samples at each corner (offset) | at most 150 uV | 45.4 to 104.1 uV | tt sample 2 | met, schematic |
-| offset before trim, 8 samples at each corner | reported | 47 to 2299 uV | | schematic |
-| calibration time, enable to final code | at most 20 us | 17.11 to 17.14 us | ss_cold | met, schematic |
-| open-loop DC gain | at least 70 dB | 111.5 to 128.8 dB | ff_hot | met on the schematic, extracted core not yet run |
-| unity-gain frequency into 10 pF | at least 4 MHz | 5.38 to 7.81 MHz | ss_cold | met, schematic |
-| phase margin into 10 pF | at least 55 deg | 56.3 to 62.3 deg | ff_hot | met, schematic |
-| wake-up to 0.1 %, unity gain, 10 pF | at most 2 us | 0.69 to 1.71 us | ss_cold | met, schematic |
-| supply current in normal operation, tt | at most 300 uA | 281.9 uA | tt | met, schematic |
-| vdd current in power-down, 85 C | at most 100 nA | 3.9 to 9.2 nA | ff_hot | met, schematic |
-| vdd_logic current in power-down, 85 C | reported | 2.6 to 172.5 nA | ff_hot | schematic |
-| bias start-up to 5 % | at most 1 us | 0.53 us | ff_hot | met, schematic |
-| offset drift, -40 to 85 C, 8 samples at tt (stretch) | at most 1 uV/C | 0.25 to 6.56 uV/C | tt sample 8 | missed, schematic |
-| input noise density at 10 kHz (stretch) | at most 30 nV/rtHz | 29.0 to 34.3 nV/rtHz | ff_hot | missed at tt and ff_hot, schematic |
-| unknown logic outputs after reset (Icarus) | 0 | 0 | | met |
-| model agreement, logic bench around the model, flow rows | | not built yet | | open |
+| row | limit | result | worst at | status | run |
+|---|---|---|---|---|---|
+| offset after calibration, tt, 4 mismatch samples (function_tt) | at most 150 uV | 47.1 to 104.1 uV | tt sample 2 | met, schematic | cal bench, `signoff run` of af5a7a6 |
+| offset after calibration, nominal devices (function) | at most 150 uV | 48.7 to 73.3 uV | ss_cold | met, schematic | cal bench, `signoff run` of af5a7a6 |
+| offset after calibration, 8 samples at each corner (offset) | at most 150 uV | 45.4 to 104.1 uV | tt sample 2 | met, schematic | cal bench, `signoff run` of af5a7a6 |
+| offset before trim, 8 samples at each corner | reported | 47 to 2299 uV | | schematic | raw bench, `signoff run` of af5a7a6 |
+| calibration time, enable to final code | at most 20 us | 17.11 to 17.14 us | ss_cold | met, schematic | cal bench, `signoff run` of af5a7a6 |
+| open-loop DC gain | at least 70 dB | 111.5 to 128.8 dB | ff_hot | met on the schematic, extracted core not yet run | loop bench, `signoff run` of af5a7a6 |
+| unity-gain frequency into 10 pF | at least 4 MHz | 5.38 to 7.81 MHz | ss_cold | met, schematic | loop bench, `signoff run` of af5a7a6 |
+| phase margin into 10 pF | at least 55 deg | 56.3 to 62.3 deg | ff_hot | met, schematic | loop bench, `signoff run` of af5a7a6 |
+| wake-up to 0.1 %, unity gain, 10 pF | at most 2 us | 0.69 to 1.71 us | ss_cold | met, schematic | wake bench, `signoff run` of af5a7a6 |
+| supply current in normal operation, tt | at most 300 uA | 281.9 uA | tt | met, schematic | current bench, `signoff run` of af5a7a6 |
+| vdd current in power-down, 85 C | at most 100 nA | 3.9 to 9.2 nA | ff_hot | met, schematic | current bench, `signoff run` of af5a7a6 |
+| vdd_logic current in power-down, 85 C | reported | 2.6 to 172.5 nA | ff_hot | schematic | current bench, `signoff run` of af5a7a6 |
+| bias start-up to 5 % | at most 1 us | 0.53 us | ff_hot | met, schematic | bias bench, `signoff run` of af5a7a6 |
+| offset drift, -40 to 85 C, 8 samples at tt (stretch) | at most 1 uV/C | 0.25 to 6.56 uV/C | tt sample 8 | missed, schematic | drift bench, `signoff run` of af5a7a6 |
+| input noise density at 10 kHz (stretch) | at most 30 nV/rtHz | 29.0 to 34.3 nV/rtHz | ff_hot | missed at tt and ff_hot, schematic | noise bench, `signoff run` of af5a7a6 |
+| unknown logic outputs after reset (Icarus) | 0 | 0 | | met | logic bench, `signoff run` of af5a7a6 |
+| model agreement, logic bench around the model, flow rows | | not built yet | | open | none |
 
 `make cal` on the same commit printed an offset of +72.0 uV before calibration (raw bench, code zero, nominal devices) and -27.6 uV after, code +1, with 45.2 uV of decision noise, so an offset figure of 72.8 uV, and 17.11 us from enable to the final code.
 
@@ -121,4 +121,4 @@ Two changes from the block plan are worth knowing. The preset runs the amplifier
 
 A cal run at tt with nominal devices took 41.4 s on one ngspice thread, and its .noise step a few seconds more (`make cal`, commit af5a7a6). A run stays under the 3 minutes allowed because the clock is a smooth source that sets no breakpoints and the time step is bounded at 50 ns.
 
-`signoff run signoff/islet.toml` made 76 simulation runs for the specification rows (27 cal, 24 raw, 8 drift, 4 current, 3 each of bias, loop, noise and wake, and the logic test) and 3 loop runs for the planted fault. It took 5 min 2 s on 8 cores (38 min of CPU time). `.ci/run` on a clean clone with an empty HOME took 4 min 57 s in all, against the 30 minutes allowed.
+`signoff run signoff/islet.toml` made 76 simulation runs for the specification rows (27 cal, 24 raw, 8 drift, 4 current, 3 each of bias, loop, noise and wake, and the logic test) and 3 loop runs for the planted fault. It took 5 min 2 s on 8 cores (38 min of CPU time). `.ci/run` on a clean clone with an empty HOME took 4 min 57 s in all on af5a7a6 and 5 min 18 s on the commit that moved the power-up supplies into one include, against the 30 minutes allowed.
