@@ -119,6 +119,13 @@ foreach case 1 2 3 4 5
   reset
   tran 1n $&tstop 0 $&tmax
 
+  * Print no figure from a transient that stopped early
+  let tend = time[length(time) - 1]
+  if tend lt tstop*0.99999
+    echo "bias: case $case stopped at $&tend s"
+    quit 1
+  end
+
   * Take the final tail current
   let tfinal = tstop - 2u
   meas tran ifinal avg i(vtail) from=$&tfinal to=$&tstop

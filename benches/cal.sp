@@ -37,6 +37,13 @@ Xdut inp inn out vref clk rst_n en test sdo ready sat vdd vdd_logic 0 islet
 save out inp en logic_mid sat xdut.cal xdut.sign xdut.mag0 xdut.mag1 xdut.mag2 xdut.mag3 xdut.mag4 xdut.mag5 xdut.mag6
 tran 50n 23u
 
+* Print no figure from a transient that stopped early
+let tend = time[length(time) - 1]
+if tend lt 22.999u
+  echo "cal: the transient stopped at $&tend s"
+  quit 1
+end
+
 * Calibration time, enable to the end of cal
 meas tran enabled when v(en)=v(logic_mid) rise=1
 meas tran finished when v(xdut.cal)=v(logic_mid) fall=1

@@ -3,10 +3,10 @@
 #
 # A transient has no device noise, so the offset of a cal run is its
 # transient offset plus three sigma of the noise of one decision. The noise
-# comes from the noise bench's follower, run by .noise in the cal run's own
-# folder with the same corner, models and seed. It cannot run inside the cal
-# deck: the co-simulated logic runs once only, and a second analysis there
-# finds it detached.
+# is taken by .noise with the amplifier in the preset state of a decision,
+# in the cal run's own folder with the same corner, models and seed. It
+# cannot run inside the cal deck: the co-simulated logic runs once only, and
+# a second analysis there finds it detached.
 
 proc fail {message} {
     puts stderr "cal_noise: $message"
@@ -51,8 +51,8 @@ if {!$found} {
     fail "run.sp has no .include cells.spice line that ends its header"
 }
 
-# Append the noise bench without its title line
-set body [lrange [split [read_file $root/benches/noise.sp] \n] 1 end]
+# Append the decision noise deck without its title line
+set body [lrange [split [read_file $root/benches/decision_noise.sp] \n] 1 end]
 set deck [list "islet decision noise for the cal run" {*}$header {*}$body]
 set deck [string map [list {$ROOT} $root] [join $deck \n]]
 set handle [open $dir/noise.sp w]

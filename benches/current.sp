@@ -40,7 +40,7 @@ Bbare_mid bare_mid 0 V = v(bare_vdd)/2
 Rbare_ref bare_mid bare_ref 1k
 Rbare_in bare_mid bare_inp 1k
 Rbare_zero 0 bare_zero 500
-Xbare bare_inp bare_inn bare_out bare_ref bare_zero bare_zero bare_zero bare_zero bare_zero bare_zero
+Xbare bare_inp bare_inn bare_out bare_out bare_ref bare_zero bare_zero bare_zero bare_zero bare_zero bare_zero
 + bare_zero bare_zero bare_zero bare_zero bare_zero bare_zero bare_zero bare_cmp bare_ok
 + bare_vdd 0 0 islet_analog
 Cbare_load bare_out 0 10p
@@ -52,6 +52,13 @@ save i(Vdd) i(Vlogic) i(Vbare_dd) xdut.cal logic_mid
 
 * Normal operation after calibration, then power-down
 tran 50n 41u
+
+* Print no figure from a transient that stopped early
+let tend = time[length(time) - 1]
+if tend lt 40.999u
+  echo "current: the transient stopped at $&tend s"
+  quit 1
+end
 meas tran finished when v(xdut.cal)=v(logic_mid) fall=1
 meas tran active avg i(Vdd) from=23u to=25u
 meas tran powered_down avg i(Vdd) from=36u to=41u

@@ -36,7 +36,7 @@ Rb5 b5_source mag5_l 500
 Vb6 b6_source 0 0
 Rb6 b6_source mag6_l 500
 
-Xdut inp inn out vref pd_n_l cal_l pre_l strobe_l half_l sign_l mag0_l mag1_l mag2_l mag3_l
+Xdut inp inn out out vref pd_n_l cal_l pre_l strobe_l half_l sign_l mag0_l mag1_l mag2_l mag3_l
 + mag4_l mag5_l mag6_l cmp bias_ok vdd vdd_logic 0 islet_analog
 Cload out 0 10p
 Ccmp cmp 0 5f

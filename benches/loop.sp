@@ -26,7 +26,7 @@ Rb4 0 mag4_l 500
 Rb5 0 mag5_l 500
 Rb6 0 mag6_l 500
 
-Xdut inp inn out vref pd_n_l cal_l pre_l strobe_l half_l sign_l mag0_l mag1_l mag2_l mag3_l
+Xdut inp inn out out vref pd_n_l cal_l pre_l strobe_l half_l sign_l mag0_l mag1_l mag2_l mag3_l
 + mag4_l mag5_l mag6_l cmp bias_ok vdd vdd_logic 0 islet_analog
 Cload out 0 10p
 Ccmp cmp 0 5f
@@ -44,12 +44,25 @@ Vinject inject 0 dc 0 ac 1
 save out inn
 op
 ac dec 20 1 1e9
+
+* Print no figure from a sweep that stopped early
+let fend = frequency[length(frequency) - 1]
+if fend lt 0.999e9
+  echo "loop: the sweep stopped at $&fend Hz"
+  quit 1
+end
+
 let loop_gain = -v(out)/v(inn)
 let magnitude = vdb(loop_gain)
 let phase = 180/pi*cph(loop_gain)
+let unity = 0
 meas ac gain_at_1hz find magnitude at=1
 meas ac unity when magnitude=0
 meas ac phase_at_unity find phase when magnitude=0
+if unity le 0
+  echo "loop: the loop gain has no unity crossing"
+  quit 1
+end
 let gain_db = gain_at_1hz
 let ugb_mhz = unity/1e6
 let pm_deg = 180 + phase_at_unity

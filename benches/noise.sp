@@ -27,7 +27,7 @@ Rb4 0 mag4_l 500
 Rb5 0 mag5_l 500
 Rb6 0 mag6_l 500
 
-Xdut inp inn out vref pd_n_l cal_l pre_l strobe_l half_l sign_l mag0_l mag1_l mag2_l mag3_l
+Xdut inp inn out out vref pd_n_l cal_l pre_l strobe_l half_l sign_l mag0_l mag1_l mag2_l mag3_l
 + mag4_l mag5_l mag6_l cmp bias_ok vdd vdd_logic 0 islet_analog
 Cload out 0 10p
 Ccmp cmp 0 5f
@@ -42,8 +42,16 @@ Rfeedback out inn 1
 .control
 noise v(out) Vin dec 20 10 100meg
 setplot noise1
-* Read the density at 10 kHz, a point of the sweep
+
+* Print no figure from a sweep that stopped early
 let f = frequency
+let fend = f[length(f) - 1]
+if fend lt 0.999e8
+  echo "noise: the sweep stopped at $&fend Hz"
+  quit 1
+end
+
+* Read the density at 10 kHz, a point of the sweep
 let k = 0
 while f[k] lt 9999
   let k = k + 1
@@ -54,23 +62,5 @@ if abs(f[k] - 1e4) gt 1
 end
 let en_nv = inoise_spectrum[k]*1e9
 echo "en_nv = $&en_nv"
-
-* Decision noise estimate
-* A decision integrates for five cycles (1.25 us). The integration weights
-* the input noise by sinc squared, so its rms sums the input density over
-* frequency with that weight.
-let window = 1.25e-6
-let x = pi*f*window
-let weight = (sin(x)/x)^2
-let density2 = inoise_spectrum^2*weight
-let points = length(f)
-let total = 0
-let k = 1
-while k < points
-  let total = total + 0.5*(density2[k] + density2[k-1])*(f[k] - f[k-1])
-  let k = k + 1
-end
-let decision_uv = 3*sqrt(total)*1e6
-echo "decision_uv = $&decision_uv"
 .endc
 .end

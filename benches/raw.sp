@@ -26,7 +26,7 @@ Rb4 0 mag4_l 500
 Rb5 0 mag5_l 500
 Rb6 0 mag6_l 500
 
-Xdut inp inn out vref pd_n_l cal_l pre_l strobe_l half_l sign_l mag0_l mag1_l mag2_l mag3_l
+Xdut inp inn out out vref pd_n_l cal_l pre_l strobe_l half_l sign_l mag0_l mag1_l mag2_l mag3_l
 + mag4_l mag5_l mag6_l cmp bias_ok vdd vdd_logic 0 islet_analog
 Cload out 0 10p
 Ccmp cmp 0 5f
@@ -41,6 +41,13 @@ Rfeedback out inn 1
 .control
 save out inp
 tran 10n 12u
+
+* Print no figure from a transient that stopped early
+let tend = time[length(time) - 1]
+if tend lt 11.999u
+  echo "raw: the transient stopped at $&tend s"
+  quit 1
+end
 meas tran out_mean avg v(out) from=10u to=12u
 meas tran in_mean avg v(inp) from=10u to=12u
 let vos_uv = abs(out_mean - in_mean)*1e6

@@ -4,13 +4,19 @@ islet wake-up from a long power-down, follower into 10 pF
 * or with the comparator off, a level, so the operating point converges
 .option method=gear reltol=1e-4 rshunt=1e12
 
+* Code held through the power-down, set from .control
+* code_sign 1 steers the trim to the other side, code_full 1 sets all seven
+* magnitude bits.
+.param code_sign=0
+.param code_full=0
+
 * Supplies and reference
 Vdd vdd 0 {vdd}
 Vlogic vdd_logic 0 {vdd_logic}
 Vref vref_source 0 {vdd/2}
 Rref vref_source vref 1k
 
-* Logic-level controls at normal operation, code zero, through a drive resistance
+* Logic-level controls through a drive resistance
 * The operating point is the steady power-down state, which a long power-down leaves
 Vrun run 0 pwl(0 0 1u 0 1.003u {vdd_logic})
 Rpd run pd_n_l 500
@@ -18,16 +24,18 @@ Rcal 0 cal_l 500
 Rpre 0 pre_l 500
 Rstrobe 0 strobe_l 500
 Rhalf 0 half_l 500
-Rsign 0 sign_l 500
-Rb0 0 mag0_l 500
-Rb1 0 mag1_l 500
-Rb2 0 mag2_l 500
-Rb3 0 mag3_l 500
-Rb4 0 mag4_l 500
-Rb5 0 mag5_l 500
-Rb6 0 mag6_l 500
+Vsign sign_source 0 {code_sign*vdd_logic}
+Rsign sign_source sign_l 500
+Vmag mag_source 0 {code_full*vdd_logic}
+Rb0 mag_source mag0_l 500
+Rb1 mag_source mag1_l 500
+Rb2 mag_source mag2_l 500
+Rb3 mag_source mag3_l 500
+Rb4 mag_source mag4_l 500
+Rb5 mag_source mag5_l 500
+Rb6 mag_source mag6_l 500
 
-Xdut inp inn out vref pd_n_l cal_l pre_l strobe_l half_l sign_l mag0_l mag1_l mag2_l mag3_l
+Xdut inp inn out out vref pd_n_l cal_l pre_l strobe_l half_l sign_l mag0_l mag1_l mag2_l mag3_l
 + mag4_l mag5_l mag6_l cmp bias_ok vdd vdd_logic 0 islet_analog
 Cload out 0 10p
 Ccmp cmp 0 5f
@@ -42,13 +50,57 @@ Rfeedback out inn 1
 
 .control
 save out pd_n_l logic_mid
-tran 2n 6u
-meas tran released when v(pd_n_l)=v(logic_mid) rise=1
-meas tran final avg v(out) from=5.5u to=6u
-let band = 0.001*final
-let error = abs(v(out) - final)
-meas tran settled when error=$&band fall=last
-let t_us = (settled - released)*1e6
+let t_us = 0
+let worst_code = 0
+
+* Wake at code zero, then at full scale of each sign (+127 and -127)
+foreach code zero plus minus
+  alterparam code_full = 0
+  alterparam code_sign = 0
+  let signed_code = 0
+  strcmp is_zero $code zero
+  strcmp is_minus $code minus
+  if $is_zero ne 0
+    alterparam code_full = 1
+    let signed_code = 127
+  end
+  if $is_minus = 0
+    alterparam code_sign = 1
+    let signed_code = -127
+  end
+  reset
+  tran 2n 6u
+
+  * Print no figure from a transient that stopped early
+  let tend = time[length(time) - 1]
+  if tend lt 5.999u
+    echo "wake: the transient at code $code stopped at $&tend s"
+    quit 1
+  end
+
+  * Settling into 0.1 % of the final output, timed from the release of pd_n
+  let released = 0
+  let settled = 0
+  meas tran released when v(pd_n_l)=v(logic_mid) rise=1
+  meas tran final avg v(out) from=5.5u to=6u
+  let band = 0.001*final
+  let error = abs(v(out) - final)
+  meas tran settled when error=$&band fall=last
+  if released le 0 or settled le released
+    echo "wake: no settling time at code $code"
+    quit 1
+  end
+  let code_us = (settled - released)*1e6
+  echo "wake_us_$code = $&code_us"
+
+  * Keep the slowest code
+  if code_us gt t_us
+    let t_us = code_us
+    let worst_code = signed_code
+  end
+end
+
 echo "t_us = $&t_us"
+echo "worst_code = $&worst_code"
 .endc
 .end

@@ -50,7 +50,9 @@ Coutb outb vss 15f
 * Analog core with its level shifters
 * Control inputs are at the logic level. The power-down shifter takes pd_n,
 * so that a shifter left at its default with no logic supply powers down.
-.subckt islet_analog inp inn out vref pd_n_l cal_l pre_l strobe_l half_l sign_l
+* fb is the feedback input of the preset follower, which the level above
+* ties to out; a bench can break the preset loop there.
+.subckt islet_analog inp inn out fb vref pd_n_l cal_l pre_l strobe_l half_l sign_l
 + mag0_l mag1_l mag2_l mag3_l mag4_l mag5_l mag6_l cmp bias_ok vdd vdd_logic vss
 
 * Level shifters
@@ -86,8 +88,8 @@ Xbias pd_n pd vbn vcasn vbp bias_ok vdd vdd_logic vss islet_bias
 Xwbias vbn vcasn vbp bias_ok vss islet_bias_wires
 
 * Input pair with tapped loads
-Xpair inp inn vref cal cal_n pre pre_n out vbn vcasn dl dr tapl tapr vdd vss islet_pair
-Xwpair dl dr tapl tapr inp inn out vss islet_pair_wires
+Xpair inp inn vref cal cal_n pre pre_n fb vbn vcasn dl dr tapl tapr vdd vss islet_pair
+Xwpair dl dr tapl tapr inp inn fb vss islet_pair_wires
 
 * Trim array
 Xtrim sign sign_n b0 b0_n b1 b1_n b2 b2_n b3 b3_n b4 b4_n b5 b5_n b6 b6_n half half_n
