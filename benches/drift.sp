@@ -56,8 +56,14 @@ option temp=27
 * magnitude bit from the MSB with the half sink on, kept while the offset
 * keeps its sign. Operating points stand in for the comparator decisions.
 * Results pass between analyses in shell variables, because each op opens a
-* new plot.
+* new plot. A failed op opens none, which the check after each op finds.
+set before = "$curplot"
 op
+strcmp same_plot "$curplot" "$before"
+if $same_plot = 0
+  echo "drift: an operating point did not converge"
+  quit 1
+end
 let result = v(run)
 set high = "$&result"
 let result = (v(out) - v(inp)) gt 0
@@ -68,7 +74,13 @@ alter Vsign dc=$level
 alter Vhalf dc=$high
 foreach bit 6 5 4 3 2 1 0
   alter Vb$bit dc=$high
+  set before = "$curplot"
   op
+  strcmp same_plot "$curplot" "$before"
+  if $same_plot = 0
+    echo "drift: an operating point did not converge"
+    quit 1
+  end
   let result = (((v(out) - v(inp)) gt 0) eq $sign)*$high
   set level = "$&result"
   alter Vb$bit dc=$level
@@ -76,15 +88,33 @@ end
 alter Vhalf dc=0
 
 * Hold the code across temperature
+set before = "$curplot"
 op
+strcmp same_plot "$curplot" "$before"
+if $same_plot = 0
+  echo "drift: an operating point did not converge"
+  quit 1
+end
 let result = (v(out) - v(inp))*1e6
 set room = "$&result"
 option temp=-40
+set before = "$curplot"
 op
+strcmp same_plot "$curplot" "$before"
+if $same_plot = 0
+  echo "drift: an operating point did not converge"
+  quit 1
+end
 let result = (v(out) - v(inp))*1e6
 set cold = "$&result"
 option temp=85
+set before = "$curplot"
 op
+strcmp same_plot "$curplot" "$before"
+if $same_plot = 0
+  echo "drift: an operating point did not converge"
+  quit 1
+end
 let result = (v(out) - v(inp))*1e6
 set hot = "$&result"
 let cold_slope = abs($room - $cold)/67

@@ -54,8 +54,13 @@ save out inp run
 * Offset at each code of both signs
 * Operating points stand in for the follower's settled output. Results pass
 * between analyses in shell variables, because each op opens a new plot.
-let result = 0
+set before = "$curplot"
 op
+strcmp same_plot "$curplot" "$before"
+if $same_plot = 0
+  echo "trim_step: no operating point at code zero"
+  quit 1
+end
 let result = v(run)
 set high = "$&result"
 foreach sign 0 1
