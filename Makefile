@@ -2,9 +2,9 @@
 
 TCLSH ?= tclsh
 
-.PHONY: all schematics netlist logic cal test signoff clean
+.PHONY: all schematics netlist logic layout rules pictures cal test signoff clean
 
-all: netlist logic
+all: netlist logic layout
 
 schematics:
 	$(TCLSH) scripts/schematic.tcl xschem/src/*.tcl
@@ -14,6 +14,16 @@ netlist:
 
 logic:
 	$(TCLSH) scripts/logic.tcl
+
+layout:
+	$(TCLSH) scripts/layout.tcl
+
+rules: layout
+	$(TCLSH) scripts/rules.tcl build/layout/*.gds
+
+pictures: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/islet_trim.gds \
+		$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp doc/islet_trim.png
 
 cal: all
 	$(TCLSH) scripts/cal.tcl

@@ -1,8 +1,5 @@
 # islet_trim layout
 
-# Run from build/layout with the kit's magicrc; writes islet_trim.mag, its
-# generated subcells and islet_trim.gds.
-
 load islet_trim
 
 # Paint and placement helpers, in um
@@ -33,7 +30,7 @@ proc place {type name x y args} {
     select clear
 }
 
-# Square cut of a via layer, with both metals under it
+# Via with both metals under it
 proc via {layer x y {width 0.3} {height 0.3}} {
     set below [dict get {via1 metal1 via2 metal2 via3 metal3} $layer]
     set above [dict get {via1 metal2 via2 metal3 via3 metal4} $layer]
@@ -97,7 +94,7 @@ set count [dict create]
 for {set row 0} {$row < $rows} {incr row} {
     set y [expr {$row * $pitch}]
 
-    # Side dummies, shorted to the tie strips
+    # Place the side dummies, shorted to the tie strips
     place sg13_hv_nmos DL$row [expr {-$dummyx}] $y w 2 l 1
     place sg13_hv_nmos DR$row $dummyx $y w 2 l 1
     paint_box metal1 [expr {-$ringx + 0.05}] [expr {$y - 2.02}] -18.96 [expr {$y + 2.02}]
@@ -113,17 +110,14 @@ for {set row 0} {$row < $rows} {incr row} {
     dict incr count $bit
     set width [expr {$bit eq "half" ? 1 : 2}]
     set name [expr {$bit eq "half" ? "MUH" : "MU${bit}_[dict get $count $bit]"}]
-    place sg13_hv_nmos $name 0 $y w $width l $unitl
+    place sg13_hv_nmos $name 0 $y w $width l $unitl botc 0
 
-    # Drain to its bit's track on Metal2, source to the tie strips
+    # Take the drain to its bit's track on Metal2, the source to the tie strips
     paint_box metal2 -18.29 [expr {$y - 0.15}] [expr {$track($bit) + 0.15}] [expr {$y + 0.15}]
     via via2 $track($bit) $y
     set top($bit) $y
-    if {![info exists bottom($bit)]} {
-        set bottom($bit) $y
-    }
 
-    # Gate to the vbn line on its upper strip
+    # Tie the gate to the vbn line on its upper strip
     via via2 $vbnx [expr {$y + $width / 2.0 + 0.22}] 0.3 0.29
 }
 
@@ -153,12 +147,12 @@ foreach bit $channels {
     set name [expr {$bit eq "half" ? "MCH" : "MC$bit"}]
     place sg13_hv_nmos $name $x [expr {$ybottom + $width / 2.0}] w $width l 1
 
-    # Source to the bit's track, which runs up into the array
+    # Join the source to the bit's track, which runs up into the array
     via via2 $track($bit) [expr {$ybottom + $width - 0.18}] 0.2 0.3
     paint_box metal3 [expr {$track($bit) - 0.15}] [expr {$ybottom + $width - 0.33}] \
         [expr {$track($bit) + 0.15}] [expr {$top($bit) + 0.15}]
 
-    # Gate to vcasn
+    # Drop the gate to the vcasn line
     paint_box metal2 [expr {$x - 0.2}] [expr {$vcasny - 0.15}] [expr {$x + 0.2}] [expr {$ybottom - 0.075}]
 
     set drainx($bit) [expr {$track($bit) + 1.38}]
@@ -217,14 +211,14 @@ foreach bit $channels {
         set ongate b${bit}_n
     }
 
-    # Cascode drain down to the shared source
+    # Bring the cascode drain down to the shared source
     paint_box metal3 [expr {$x - 0.15}] [expr {$py - 0.15}] [expr {$x + 0.15}] [expr {$ybottom + 0.33}]
 
-    # Off switch drain to the n-tap strip
+    # Tie the off switch drain to the n-tap strip
     paint_box metal1 [expr {$x - 1.75}] [expr {$py - 0.43}] [expr {$x - 1.065}] [expr {$py + 0.43}]
     paint_box metal1 [expr {$x - 1.75}] [expr {$py - 0.15}] [expr {$x - 1.45}] [expr {$welltop - 1.15}]
 
-    # On switch drain to its bus
+    # Take the on switch drain to its bus
     tobus [dict get $buses $bit] [expr {$x + 1.215}] [expr {$py + 0.32}]
 
     gatedown [expr {$x - 0.8}] [expr {$py - 0.575}] $edge
@@ -263,7 +257,6 @@ foreach {left right source leftout rightout leftgate width} {
 # Join each sign net's gates on a Metal3 line, the first gate reaching the edge
 foreach {net liney gates} [list sign $signy $signlist sign_n $signny $signnlist] {
     set first [lindex $gates 0]
-    set last $first
     foreach {x y} $gates {
         if {$x == $first} {
             gatedown $x $y $edge
@@ -272,13 +265,12 @@ foreach {net liney gates} [list sign $signy $signlist sign_n $signny $signnlist]
             gatedown $x $y [expr {$liney - 0.15}]
         }
         via via2 $x $liney 0.2 0.3
-        set last $x
     }
     set xs [lsort -real [lmap {x y} $gates {set x}]]
     paint_box metal3 [expr {[lindex $xs 0] - 0.15}] [expr {$liney - 0.15}] [expr {[lindex $xs end] + 0.15}] [expr {$liney + 0.15}]
 }
 
-# Bus tracks, the outputs reaching the right edge
+# Draw the bus tracks, the outputs reaching the right edge
 set right [expr {$lastx + 2.6}]
 foreach net $busnets {
     set xs [lsort -real $span($net)]

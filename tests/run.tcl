@@ -46,10 +46,20 @@ if {[catch {schematics_current} stale] || $stale != 0} {
 }
 
 step logic [list tclsh tests/logic/run.tcl]
+step rules_cases [list tclsh tests/rules.tcl]
+step rules [list tclsh scripts/rules.tcl {*}[lsort [glob -nocomplain build/layout/*.gds]]]
 
-# Sign-off runs whole whatever the own tests found, and its verdict is the last line
-puts "test: signoff run signoff/islet.toml"
-set status [catch {exec signoff run signoff/islet.toml >@stdout 2>@stderr}]
+# Sign-off runs whole on every configuration whatever the own tests found, the whole IP's last
+set status 0
+set configurations [lsort [glob signoff/*.toml]]
+set configurations [lsearch -all -inline -not -glob $configurations *.limits.toml]
+set configurations [concat [lsearch -all -inline -not $configurations signoff/islet.toml] signoff/islet.toml]
+foreach configuration $configurations {
+    puts "test: signoff run $configuration"
+    if {[catch {exec signoff run $configuration >@stdout 2>@stderr}]} {
+        set status 1
+    }
+}
 
 if {[llength $failed] > 0} {
     puts "test: own tests failed: [join $failed {, }]"
