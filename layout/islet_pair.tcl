@@ -101,11 +101,8 @@ set ymt 10.3
 set ypair 31.0
 set ycas 55.0
 set yarr [expr {$ycas + 27.25}]
-set xeast 102.5
 set ytop [expr {$yarr + 14.45 + 4.0}]
 
-# Supply rail along the bottom
-rect m1 0 0 $xeast 2.0
 
 # Tail, on the pair's axis
 set mt_w 11.5
@@ -135,7 +132,8 @@ set cas_pad [expr {$ycas + [pad_y $cw]}]
 # Load array, 32 units and a dummy at each end
 set rpitch 2.48
 set rnx 34
-place RLOAD rppd $xc $yarr w 2 l 26 nx $rnx bar 0 guard 1
+place RLOAD rppd $xc $yarr w 2 l 26 nx $rnx bar 0 guard 1 vias 0
+set xeast 102.5
 set rtop [expr {$yarr + 13.24}]
 set rbottom [expr {$yarr - 13.24}]
 
@@ -328,7 +326,6 @@ via 3 $xc $ycas_s
 vwire m4 $xc $ycr $ycas_s
 via 3 $xc $ycr
 hwire m3 [strip [expr {$xc - $cas_dx}] 2 $cl 1] [strip [expr {$xc + $cas_dx}] 2 $cl 1] $ycas_dl 0.4
-hwire m3 [strip $xc 4 $cl 1] [expr {[rx 17] + 0.2}] $ycas_dr 0.4
 hwire m3 [gate [expr {$xc - $cas_dx}] 2 $cl 0] $xeast $cas_pad
 
 # Widen the unused bottom gate pads of the cascodes to the minimum Metal2 area
@@ -359,11 +356,11 @@ foreach q $order_l {
 }
 
 # Tracks above and below the array, one set per side
+# The two long links from the right half back to the left run on Metal5,
+# 3 um apart, because they carry opposite signals at mid-string.
 set track_top [dict create l [expr {$rtop + 1.6}] r [expr {$rtop + 2.6}]]
-set track_bottom [dict create l [expr {$rbottom - 1.7}] r [expr {$rbottom - 2.7}]]
-set track_jump [dict create l [expr {$rbottom - 3.7}] r [expr {$rbottom - 4.7}]]
-set ydl [expr {$rbottom - 5.7}]
-set ydr [expr {$rbottom - 6.7}]
+set track_bottom [dict create l [expr {$rbottom - 2.7}] r [expr {$rbottom - 3.7}]]
+set track_jump [dict create l [expr {$rbottom - 1.7}] r [expr {$rbottom - 4.7}]]
 
 foreach side {l r} {
     set order [set order_$side]
@@ -375,13 +372,19 @@ foreach side {l r} {
             set ypad $rtop
         } elseif {$unit == 8} {
             set y [dict get $track_jump $side]
-            set ypad $rbottom
+            foreach q [list $qa $qb] {
+                stack [rx $q] $rbottom 1 3
+                vwire m3 [rx $q] $rbottom $y
+                stack [rx $q] $y 3 5
+            }
+            hwire m5 [rx $qa] [rx $qb] $y 0.4
+            continue
         } else {
             set y [dict get $track_bottom $side]
             set ypad $rbottom
         }
         foreach q [list $qa $qb] {
-            via 2 [rx $q] $ypad
+            stack [rx $q] $ypad 1 3
             vwire m3 [rx $q] $ypad $y
             via 2 [rx $q] $y
         }
@@ -390,8 +393,8 @@ foreach side {l r} {
 }
 
 # Supply end of both strings, at the centre
-via 2 [rx 15] $rbottom
-via 2 [rx 16] $rbottom
+stack [rx 15] $rbottom 1 3
+stack [rx 16] $rbottom 1 3
 hwire m3 [rx 15] [rx 16] $rbottom
 stack $xc $rbottom 3 5
 hwire m5 $xvdd $xc $rbottom 1.0
@@ -405,16 +408,25 @@ foreach {q net} {16 tapl 15 tapr} {
     pin $net m3 [rx $q] [expr {$ytop - 0.3}]
 }
 
-# Drain ends down to the cascodes and out to the east edge
-foreach {q net ycas_net yline} [list 14 dl $ycas_dl $ydl 17 dr $ycas_dr $ydr] {
+# Drain ends down to the cascodes
+foreach {q ycas_net} [list 14 $ycas_dl 17 $ycas_dr] {
     set x [rx $q]
-    stack $x $rbottom 2 4
+    stack $x $rbottom 1 4
     vwire m4 $x $ycas_net $rbottom
     via 3 $x $ycas_net
-    stack $x $yline 2 4
-    hwire m2 $x $xeast $yline
-    pin $net m2 [expr {$xeast - 0.3}] $yline
 }
+
+# Drains out to the east edge, kept apart to hold their coupling down
+set xdl [expr {$xc + $cas_dx + 2.5}]
+set ydl_out [expr {$ycas - 5.5}]
+hwire m3 [strip [expr {$xc + $cas_dx}] 2 $cl 1] $xdl $ycas_dl 0.4
+via 3 $xdl $ycas_dl
+vwire m4 $xdl $ydl_out $ycas_dl
+via 3 $xdl $ydl_out
+hwire m3 $xdl $xeast $ydl_out 0.4
+pin dl m3 [expr {$xeast - 0.3}] $ydl_out
+hwire m3 [strip $xc 4 $cl 1] $xeast $ycas_dr 0.4
+pin dr m3 [expr {$xeast - 0.3}] $ycas_dr
 
 # Dummy resistors tied to the array's ring
 foreach p {0 33} {
@@ -422,6 +434,9 @@ foreach p {0 33} {
     rect m1 [expr {$x - 0.3}] [expr {$rtop - 0.1}] [expr {$x + 0.3}] [expr {$yarr + 14.0}]
     rect m1 [expr {$x - 0.3}] [expr {$yarr - 14.0}] [expr {$x + 0.3}] [expr {$rbottom + 0.1}]
 }
+
+# Supply rail along the bottom
+rect m1 0 0 $xeast 2.0
 
 # Remaining ports
 pin vss m1 1.0 1.0
