@@ -397,10 +397,10 @@ stack [rx 15] $rbottom 1 3
 stack [rx 16] $rbottom 1 3
 hwire m3 [rx 15] [rx 16] $rbottom
 stack $xc $rbottom 3 5
-hwire m5 $xvdd $xc $rbottom 1.0
+hwire m5 0 $xc $rbottom 1.0
 vwire m5 $xvdd $ypring_top $rbottom 1.0
 stack $xvdd $ypring_top 1 5
-pin vdd m5 $xvdd [expr {$rbottom - 1.0}]
+pin vdd m5 0.5 $rbottom
 
 # Taps out through the top edge
 foreach {q net} {16 tapl 15 tapr} {
@@ -445,6 +445,7 @@ pin vcasn m3 [expr {$xeast - 0.3}] $cas_pad
 
 select top cell
 puts "islet_pair: bbox [box values]"
+catch {cellname delete "(UNNAMED)"}
 writeall force
 gds write islet_pair_magic.gds
 quit -noprompt

@@ -32,9 +32,10 @@ for (layer, datatype), (color, name) in layers.items():
     props.name = name
     props.fill_color = int(color[1:], 16)
     props.frame_color = int(color[1:], 16)
-    props.dither_pattern = 5 if layer in (31, 1) else 1
+    props.dither_pattern = 2 if layer in (31, 1, 128) else 5
+    props.transparent = True
     view.insert_layer(view.end_layers(), props)
 view.max_hier()
 view.zoom_fit()
-view.save_image(sys.argv[2], 900, 880)
+view.save_image(sys.argv[2], 1000, 980)
 print(f"picture: {sys.argv[2]}")
