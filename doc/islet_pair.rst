@@ -119,7 +119,7 @@ to every other net).
      - Metal3
      - 102.3, 60.2
      - 8.6
-     - 13.6
+     - 13.8
    * - tapr
      - north
      - Metal3
@@ -146,26 +146,28 @@ Results
    * - LVS
      - 49 devices and 16 ports match
    * - wiring capacitance (islet_pair.wiring_fF)
-     - 617.5 fF
+     - 618.2 fF
    * - stage-one pole at ff_hot, pair bench, extracted
-     - 32.3 MHz (schematic 40.1 MHz, limit 32 MHz)
+     - 32.4 MHz (schematic 40.1 MHz, limit 32 MHz)
    * - stage-one pole at tt and ss_cold, extracted
-     - 29.3 MHz and 26.8 MHz (schematic 36.4 and 33.2 MHz)
+     - 29.4 MHz and 26.9 MHz (schematic 36.4 and 33.2 MHz)
 
 The stage-one pole is judged at ff_hot only. The loop bench, run with the
 drawn pair in place and the pair's own wire estimates on dl, dr, tapl and tapr
-taken out of the level above, gave a phase margin of 55.1 degrees at ff_hot
-for a pole of 32.3 MHz in the pair bench, and 54.95 degrees for 31.6 MHz. The
-limit of 32 MHz is where the margin reaches the specification's 55 degrees.
-That run used a copy of the configuration under ``build/``, and it is not part
-of ``signoff run``.
+taken out of the level above, gave a phase margin of 55.2 degrees at ff_hot
+for a pole of 32.4 MHz in the pair bench, and 54.95 degrees for an earlier
+layout at 31.6 MHz. The limit of 32 MHz is where the margin reaches the
+specification's 55 degrees. The same run gave 59.0 degrees at tt and 61.3
+degrees at ss_cold. It used a copy of the configuration under ``build/``, and
+it is not part of ``signoff run``.
 
 The wiring figure includes the rppd body capacitance, which Magic extracts as
 node capacitance on the string nodes (about 5.6 fF a node), although the kit's
 rppd model already carries its own (3.1 fF at each end of a unit, from an AC
 run of one unit at tt). The body is therefore counted twice, and the
 extracted pole errs low. With the string nodes' capacitance to vss taken out
-altogether, body and wiring together, the pole at ff_hot reads 34.8 MHz.
+altogether, body and wiring together, the pole at ff_hot reads 35.0 MHz, and 41.7 MHz with no wiring
+capacitance at all.
 
 The kit deck that signoff runs holds the wide-line spacing rules (M1.e and
 Mn.e to Mn.g), and it passes. LU.b is not in that deck. Every NMOS sits in a

@@ -357,10 +357,10 @@ foreach q $order_l {
 
 # Tracks above and below the array, one set per side
 # The two long links from the right half back to the left run on Metal5,
-# 3 um apart, because they carry opposite signals at mid-string.
+# 6 um apart, because they carry opposite signals at mid-string.
 set track_top [dict create l [expr {$rtop + 1.6}] r [expr {$rtop + 2.6}]]
 set track_bottom [dict create l [expr {$rbottom - 2.7}] r [expr {$rbottom - 3.7}]]
-set track_jump [dict create l [expr {$rbottom - 1.7}] r [expr {$rbottom - 4.7}]]
+set track_jump [dict create l [expr {$rbottom - 1.7}] r [expr {$ycas + [ring_y $cw] + 1.0}]]
 
 foreach side {l r} {
     set order [set order_$side]
