@@ -1,9 +1,4 @@
-# EXTBlock over the rppd loads
-#
-# Magic writes rppd without EXTBlock (111/0), which the kit's DRC deck needs
-# around every rppd body. The block is drawn here over each poly piece (GatPoly and PolyRes)
-# that carries SalBlock, with its heads, grown by 0.2 um and closed across the narrow gaps of the
-# array.
+# EXTBlock for the rppd loads
 
 import sys
 
@@ -16,6 +11,10 @@ layout = db.Layout()
 layout.read(sys.argv[1])
 top = layout.top_cell()
 
+# Magic writes rppd without EXTBlock (111/0), which the kit's DRC deck needs
+# around every rppd body. Draw it over each poly piece (GatPoly and PolyRes)
+# that carries SalBlock, heads included, grown by 0.2 um and closed across the
+# narrow gaps of the array.
 poly = db.Region(top.begin_shapes_rec(layout.layer(5, 0)))
 poly += db.Region(top.begin_shapes_rec(layout.layer(128, 0)))
 poly.merge()

@@ -71,6 +71,8 @@ proc place {name device x y args} {
 }
 
 # Device geometry, from the generator's rules
+# Every device keeps both gate contacts: with one, the generator pulls its
+# guard ring in by 0.095 um and brings pSD too close to the gate ends.
 proc pitch {length} {
     return [expr {$length + 0.38}]
 }
@@ -102,7 +104,6 @@ set ypair 31.0
 set ycas 55.0
 set yarr [expr {$ycas + 27.25}]
 set ytop [expr {$yarr + 14.45 + 4.0}]
-
 
 # Tail, on the pair's axis
 set mt_w 11.5
@@ -212,17 +213,16 @@ foreach {name nw pw_sw nf outer inner ngate pgate} $switches {
     vwire m2 $x $yppad [dict get $gate_bus_p $pgate] $padwidth
     via 2 $x [dict get $gate_bus_p $pgate]
 
-    # Tie the guard rings to the row lines
     incr column
 }
 set xlast [expr {7.0 + 6.0 * ($column - 1)}]
 
-# Row lines on the guard rings
+# Join the switch guard rings in two rows, the NMOS row to the rail
 hwire m1 $xvdd [expr {$xlast + 1.5}] $ypring_top 0.16
 hwire m1 5.0 [expr {$xlast + 1.5}] $ynring 0.16
 vwire m1 5.0 1.0 $ynring 0.6
 
-# Channel and gate buses of the switches
+# Draw the switch buses and their ports
 foreach net {inp vref inn out gnref} {
     hwire m3 0.3 [expr {$xlast + 1.5}] [dict get $bus_y $net]
 }
@@ -264,7 +264,7 @@ foreach {finger index} {0 0 17 18} {
         [expr {max($xs, $xg) + 0.15}] $pair_top
 }
 
-# Pair strips: tail, cl and cr straps
+# Strap the pair's tail, cl and cr strips
 set ytail [expr {$ypair - 9.0}]
 set ycr $ypair
 set ycl [expr {$ypair + 9.0}]
@@ -281,7 +281,7 @@ foreach index {4 6 12 14} {
     via 2 [strip $xc $pnf $pl $index] $ycr
 }
 
-# Tail device: sources to its ring, drain up to the pair
+# Tie the tail's sources to its ring and its drain up to the pair
 foreach {index side} {0 -1 2 1} {
     set xs [strip $xc 2 $mt_l $index]
     set xr [expr {$xc + $side * [ring_x 2 $mt_l]}]
@@ -295,7 +295,7 @@ foreach index {0 1} {
     via 2 [gate $xc 2 $mt_l $index] $mt_pad
 }
 
-# Cascode straps
+# Strap the cascodes' sources and drains
 set ycas_s [expr {$ycas - 3.0}]
 set ycas_dl [expr {$ycas + 1.0}]
 set ycas_dr [expr {$ycas + 3.0}]
@@ -337,7 +337,7 @@ foreach {x nf} [list [expr {$xc - $cas_dx}] 2 $xc 4 [expr {$xc + $cas_dx}] 2] {
     }
 }
 
-# Guard rings tied together and to the rail
+# Tie the guard rings together and to the rail
 proc bar {x y1 y2} {
     vwire m1 $x $y1 $y2 0.6
 }
@@ -392,7 +392,7 @@ foreach side {l r} {
     }
 }
 
-# Supply end of both strings, at the centre
+# Feed vdd to both strings at the centre, and to the switch wells
 stack [rx 15] $rbottom 1 3
 stack [rx 16] $rbottom 1 3
 hwire m3 [rx 15] [rx 16] $rbottom
@@ -402,13 +402,13 @@ vwire m5 $xvdd $ypring_top $rbottom 1.0
 stack $xvdd $ypring_top 1 5
 pin vdd m5 0.5 $rbottom
 
-# Taps out through the top edge
+# Take the taps out through the top edge
 foreach {q net} {16 tapl 15 tapr} {
     vwire m3 [rx $q] $rtop $ytop
     pin $net m3 [rx $q] [expr {$ytop - 0.3}]
 }
 
-# Drain ends down to the cascodes
+# Tie the string ends down to the cascode drains
 foreach {q ycas_net} [list 14 $ycas_dl 17 $ycas_dr] {
     set x [rx $q]
     stack $x $rbottom 1 4
@@ -428,7 +428,7 @@ pin dl m3 [expr {$xeast - 0.3}] $ydl_out
 hwire m3 [strip $xc 4 $cl 1] $xeast $ycas_dr 0.4
 pin dr m3 [expr {$xeast - 0.3}] $ycas_dr
 
-# Dummy resistors tied to the array's ring
+# Tie the dummy resistors to the array's ring
 foreach p {0 33} {
     set x [expr {$xc + ($p - 16.5) * $rpitch}]
     rect m1 [expr {$x - 0.3}] [expr {$rtop - 0.1}] [expr {$x + 0.3}] [expr {$yarr + 14.0}]
