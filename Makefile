@@ -1,6 +1,8 @@
 # islet build and test
 
 TCLSH ?= tclsh
+PYTHON_EXE ?= python3
+LAYERS = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
 .PHONY: all schematics netlist logic layout rules pictures cal test signoff clean
 
@@ -19,11 +21,11 @@ layout:
 	$(TCLSH) scripts/layout.tcl
 
 rules: layout
-	$(TCLSH) scripts/rules.tcl build/layout/*.gds
+	$(TCLSH) scripts/rules.tcl build/layout/islet_pair.gds build/layout/islet_trim.gds
 
 pictures: layout
-	$(PYTHON_EXE) scripts/layout_png.py build/layout/islet_trim.gds \
-		$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp doc/islet_trim.png
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/islet_pair.gds $(LAYERS) doc/islet_pair.png
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/islet_trim.gds $(LAYERS) doc/islet_trim.png
 
 cal: all
 	$(TCLSH) scripts/cal.tcl

@@ -20,7 +20,7 @@ foreach cell $cells {
         exit 1
     }
     puts "layout: $cell"
-    file delete -force $outdir/$cell.mag $outdir/$cell.gds
+    file delete -force $outdir/$cell.mag $outdir/$cell.gds $outdir/${cell}_magic.gds
 
     # Run Magic in the build folder, where it writes the cell and its generated subcells
     cd $outdir
@@ -32,8 +32,23 @@ foreach cell $cells {
     set handle [open $outdir/$cell.log]
     set log [read $handle]
     close $handle
-    if {$status || ![regexp -line {^layout: done$} $log]
-            || ![file exists $outdir/$cell.mag] || ![file exists $outdir/$cell.gds]} {
+    if {$status || ![regexp -line {^layout: done$} $log] || ![file exists $outdir/$cell.mag]} {
+        puts stderr [join [lrange [split $log \n] end-20 end] \n]
+        puts stderr "layout: $cell failed, see build/layout/$cell.log"
+        exit 1
+    }
+
+    # Add EXTBlock over the rppd bodies, which Magic's GDS lacks, where a leaf has them
+    if {[file exists $outdir/${cell}_magic.gds]} {
+        if {[catch {exec $::env(PYTHON_EXE) $root/scripts/extblock.py \
+                $outdir/${cell}_magic.gds $outdir/$cell.gds 2>@1} message]} {
+            puts stderr $message
+            puts stderr "layout: EXTBlock for $cell failed"
+            exit 1
+        }
+        puts $message
+    }
+    if {![file exists $outdir/$cell.gds]} {
         puts stderr [join [lrange [split $log \n] end-20 end] \n]
         puts stderr "layout: $cell failed, see build/layout/$cell.log"
         exit 1
