@@ -4,7 +4,7 @@ TCLSH ?= tclsh
 PYTHON_EXE ?= python3
 LAYERS = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
-.PHONY: all schematics netlist logic layout rules pictures cal test signoff clean
+.PHONY: all schematics netlist logic layout rules pictures cal crossings test signoff clean
 
 all: netlist logic layout
 
@@ -29,6 +29,9 @@ pictures: layout
 
 cal: all
 	$(TCLSH) scripts/cal.tcl
+
+crossings: all
+	$(TCLSH) scripts/crossings.tcl
 
 test: all
 	$(TCLSH) tests/run.tcl

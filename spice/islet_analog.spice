@@ -1,25 +1,25 @@
 * islet analog core
 
-* Estimated wire loads, one subcircuit a leaf
-* A drawn leaf drops its subcircuit here, so that its extraction alone
-* carries its wiring. Values are routing estimates of about 0.1 fF/um.
-.subckt islet_pair_wires dl dr tapl tapr inp inn out vss
-Cdl dl vss 8f
-Cdr dr vss 8f
-Ctapl tapl vss 5f
-Ctapr tapr vss 5f
+* Estimated wire loads
+* Values are routing estimates of about 0.1 fF/um. The wiring inside each
+* leaf that is not drawn yet sits in a subcircuit of its own; a drawn leaf
+* has none, because its extraction carries it. The routes between the
+* leaves stay here whatever is drawn, estimated from the planned distances
+* between the leaves' pins.
+.subckt islet_routes dl dr tapl tapr vbn vcasn inp inn fb vss
+* dl and dr from the pair to the trim array and the second stage
+Cdl dl vss 18f
+Cdr dr vss 18f
+* taps from the pair to the trim array
+Ctapl tapl vss 6f
+Ctapr tapr vss 6f
+* bias lines from the bias cell to the pair and the trim array
+Cvbn vbn vss 30f
+Cvcasn vcasn vss 20f
+* inputs from the pins, and out to the pair's follower switch
 Cinp inp vss 20f
 Cinn inn vss 20f
-Cout out vss 20f
-.ends
-
-.subckt islet_trim_wires tapl tapr dl dr vbn vcasn vss
-Ctapl tapl vss 10f
-Ctapr tapr vss 10f
-Cdl dl vss 10f
-Cdr dr vss 10f
-Cvbn vbn vss 150f
-Cvcasn vcasn vss 30f
+Cfb fb vss 20f
 .ends
 
 .subckt islet_stage2_wires dl dr out vbp vss
@@ -89,12 +89,13 @@ Xwbias vbn vcasn vbp bias_ok vss islet_bias_wires
 
 * Input pair with tapped loads
 Xpair inp inn vref cal cal_n pre pre_n fb vbn vcasn dl dr tapl tapr vdd vss islet_pair
-Xwpair dl dr tapl tapr inp inn fb vss islet_pair_wires
 
 * Trim array
 Xtrim sign sign_n b0 b0_n b1 b1_n b2 b2_n b3 b3_n b4 b4_n b5 b5_n b6 b6_n half half_n
 + vbn vcasn tapl tapr dl dr vdd vss islet_trim
-Xwtrim tapl tapr dl dr vbn vcasn vss islet_trim_wires
+
+* Routes between the leaves
+Xroutes dl dr tapl tapr vbn vcasn inp inn fb vss islet_routes
 
 * Second stage and output
 Xstage2 dl dr out cal cal_n pre pre_n pd vbp vref vdd vss islet_stage2
