@@ -4,203 +4,285 @@ K {}
 V {}
 S {}
 E {}
-T {islet_stage2, typed out by scripts/schematic.tcl from xschem/src/islet_stage2.tcl} -400 -200 0 0 0.4 0.4 {}
-C {ipin.sym} -400 0 0 0 {name=p1 lab=dl}
-C {ipin.sym} -400 40 0 0 {name=p2 lab=dr}
-C {opin.sym} -400 80 0 0 {name=p3 lab=out}
-C {ipin.sym} -400 120 0 0 {name=p4 lab=cal}
-C {ipin.sym} -400 160 0 0 {name=p5 lab=cal_n}
-C {ipin.sym} -400 200 0 0 {name=p6 lab=pre}
-C {ipin.sym} -400 240 0 0 {name=p7 lab=pre_n}
-C {ipin.sym} -400 280 0 0 {name=p8 lab=pd}
-C {ipin.sym} -400 320 0 0 {name=p9 lab=vbp}
-C {iopin.sym} -400 360 0 0 {name=p10 lab=vref}
-C {iopin.sym} -400 400 0 0 {name=p11 lab=vdd}
-C {iopin.sym} -400 440 0 0 {name=p12 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MB1 w=10u l=4u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 20 30 0 0 {name=p13 lab=nb}
-C {lab_pin.sym} -20 0 0 0 {name=p14 lab=vbp}
-C {lab_pin.sym} 20 -30 0 0 {name=p15 lab=vdd}
-C {lab_pin.sym} 20 0 0 0 {name=p16 lab=vdd}
-T {5 uA from the bias cell's reference} -60 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=MB2 w=2.5u l=2u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 420 -30 0 0 {name=p17 lab=nb}
-C {lab_pin.sym} 380 0 0 0 {name=p18 lab=nb}
-C {lab_pin.sym} 420 30 0 0 {name=p19 lab=vss}
-C {lab_pin.sym} 420 0 0 0 {name=p20 lab=vss}
-T {diode of the local sink line} 340 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=MB3 w=1u l=0.45u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 820 -30 0 0 {name=p21 lab=nb}
-C {lab_pin.sym} 780 0 0 0 {name=p22 lab=pd}
-C {lab_pin.sym} 820 30 0 0 {name=p23 lab=vss}
-C {lab_pin.sym} 820 0 0 0 {name=p24 lab=vss}
-T {holds the sink line low in power-down} 740 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=MB4 w=10u l=4u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 1220 30 0 0 {name=p25 lab=ncas}
-C {lab_pin.sym} 1180 0 0 0 {name=p26 lab=vbp}
-C {lab_pin.sym} 1220 -30 0 0 {name=p27 lab=vdd}
-C {lab_pin.sym} 1220 0 0 0 {name=p28 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 0 0 0 {name=MB5 w=1.2u l=4u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 1620 -30 0 0 {name=p29 lab=ncas}
-C {lab_pin.sym} 1580 0 0 0 {name=p30 lab=ncas}
-C {lab_pin.sym} 1620 30 0 0 {name=p31 lab=vss}
-C {lab_pin.sym} 1620 0 0 0 {name=p32 lab=vss}
-T {one Vdsat above the mirror gate} 1540 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 0 0 0 {name=MB6 w=4u l=4u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 2020 30 0 0 {name=p33 lab=pcas}
-C {lab_pin.sym} 1980 0 0 0 {name=p34 lab=pcas}
-C {lab_pin.sym} 2020 -30 0 0 {name=p35 lab=vdd}
-C {lab_pin.sym} 2020 0 0 0 {name=p36 lab=vdd}
-T {puts pcas 1.3 V below the supply} 1940 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 240 0 0 {name=MB7 w=2.5u l=2u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 20 210 0 0 {name=p37 lab=pcas}
-C {lab_pin.sym} -20 240 0 0 {name=p38 lab=nb}
-C {lab_pin.sym} 20 270 0 0 {name=p39 lab=vss}
-C {lab_pin.sym} 20 240 0 0 {name=p40 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 240 0 0 {name=MIL w=10u l=1u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 420 210 0 0 {name=p41 lab=fl}
-C {lab_pin.sym} 380 240 0 0 {name=p42 lab=dl}
-C {lab_pin.sym} 420 270 0 0 {name=p43 lab=el}
-C {lab_pin.sym} 420 240 0 0 {name=p44 lab=vss}
-T {gm about 130 uS at 5 uA before degeneration} 340 285 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 240 0 0 {name=MIR w=10u l=1u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 820 210 0 0 {name=p45 lab=fr}
-C {lab_pin.sym} 780 240 0 0 {name=p46 lab=dr}
-C {lab_pin.sym} 820 270 0 0 {name=p47 lab=er}
-C {lab_pin.sym} 820 240 0 0 {name=p48 lab=vss}
-C {sg13g2_pr/rppd.sym} 1200 240 0 0 {name=RSL w=1u l=308u model=rppd spiceprefix=X body=vss b=0 m=1}
-C {lab_pin.sym} 1200 210 0 0 {name=p49 lab=el}
-C {lab_pin.sym} 1200 270 0 0 {name=p50 lab=tail2}
-T {80 kohm, sets gm2 and with the pair loads the UGB} 1140 285 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 240 0 0 {name=RSR w=1u l=308u model=rppd spiceprefix=X body=vss b=0 m=1}
-C {lab_pin.sym} 1600 210 0 0 {name=p51 lab=er}
-C {lab_pin.sym} 1600 270 0 0 {name=p52 lab=tail2}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 240 0 0 {name=MT2 w=5u l=2u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 2020 210 0 0 {name=p53 lab=tail2}
-C {lab_pin.sym} 1980 240 0 0 {name=p54 lab=nb}
-C {lab_pin.sym} 2020 270 0 0 {name=p55 lab=vss}
-C {lab_pin.sym} 2020 240 0 0 {name=p56 lab=vss}
-T {10 uA} 1940 285 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 480 0 0 {name=MPL w=20u l=4u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 20 510 0 0 {name=p57 lab=fl}
-C {lab_pin.sym} -20 480 0 0 {name=p58 lab=vbp}
-C {lab_pin.sym} 20 450 0 0 {name=p59 lab=vdd}
-C {lab_pin.sym} 20 480 0 0 {name=p60 lab=vdd}
-T {10 uA, Vdsat under 0.35 V} -60 525 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 480 0 0 {name=MPR w=20u l=4u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 420 510 0 0 {name=p61 lab=fr}
-C {lab_pin.sym} 380 480 0 0 {name=p62 lab=vbp}
-C {lab_pin.sym} 420 450 0 0 {name=p63 lab=vdd}
-C {lab_pin.sym} 420 480 0 0 {name=p64 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 480 0 0 {name=MPCL w=10u l=1u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 820 510 0 0 {name=p65 lab=ml}
-C {lab_pin.sym} 780 480 0 0 {name=p66 lab=pcas}
-C {lab_pin.sym} 820 450 0 0 {name=p67 lab=fl}
-C {lab_pin.sym} 820 480 0 0 {name=p68 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 480 0 0 {name=MPCR w=10u l=1u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 1220 510 0 0 {name=p69 lab=x}
-C {lab_pin.sym} 1180 480 0 0 {name=p70 lab=pcas}
-C {lab_pin.sym} 1220 450 0 0 {name=p71 lab=fr}
-C {lab_pin.sym} 1220 480 0 0 {name=p72 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 480 0 0 {name=MNCL w=4u l=1u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 1620 450 0 0 {name=p73 lab=ml}
-C {lab_pin.sym} 1580 480 0 0 {name=p74 lab=ncas}
-C {lab_pin.sym} 1620 510 0 0 {name=p75 lab=sl}
-C {lab_pin.sym} 1620 480 0 0 {name=p76 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 480 0 0 {name=MNCR w=4u l=1u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 2020 450 0 0 {name=p77 lab=x}
-C {lab_pin.sym} 1980 480 0 0 {name=p78 lab=ncas}
-C {lab_pin.sym} 2020 510 0 0 {name=p79 lab=sr}
-C {lab_pin.sym} 2020 480 0 0 {name=p80 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 720 0 0 {name=MNL w=4u l=4u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 20 690 0 0 {name=p81 lab=sl}
-C {lab_pin.sym} -20 720 0 0 {name=p82 lab=ml}
-C {lab_pin.sym} 20 750 0 0 {name=p83 lab=vss}
-C {lab_pin.sym} 20 720 0 0 {name=p84 lab=vss}
-T {wide-swing cascode mirror, 5 uA} -60 765 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 720 0 0 {name=MNR w=4u l=4u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 420 690 0 0 {name=p85 lab=sr}
-C {lab_pin.sym} 380 720 0 0 {name=p86 lab=ml}
-C {lab_pin.sym} 420 750 0 0 {name=p87 lab=vss}
-C {lab_pin.sym} 420 720 0 0 {name=p88 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 720 0 0 {name=MXP w=1u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 820 750 0 0 {name=p89 lab=x}
-C {lab_pin.sym} 780 720 0 0 {name=p90 lab=pd_n}
-C {lab_pin.sym} 820 690 0 0 {name=p91 lab=vdd}
-C {lab_pin.sym} 820 720 0 0 {name=p92 lab=vdd}
-T {turns the output device off in power-down} 740 765 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 720 0 0 {name=MXI1 w=1u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 1220 750 0 0 {name=p93 lab=pd_n}
-C {lab_pin.sym} 1180 720 0 0 {name=p94 lab=pd}
-C {lab_pin.sym} 1220 690 0 0 {name=p95 lab=vdd}
-C {lab_pin.sym} 1220 720 0 0 {name=p96 lab=vdd}
-T {local inverter for the power-down clamp} 1140 765 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 720 0 0 {name=MXI2 w=1u l=0.45u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 1620 690 0 0 {name=p97 lab=pd_n}
-C {lab_pin.sym} 1580 720 0 0 {name=p98 lab=pd}
-C {lab_pin.sym} 1620 750 0 0 {name=p99 lab=vss}
-C {lab_pin.sym} 1620 720 0 0 {name=p100 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 720 0 0 {name=MO w=240u l=0.45u ng=16 model=sg13_hv_pmos spiceprefix=X m=1}
-C {lab_pin.sym} 2020 750 0 0 {name=p101 lab=out}
-C {lab_pin.sym} 1980 720 0 0 {name=p102 lab=x}
-C {lab_pin.sym} 2020 690 0 0 {name=p103 lab=vdd}
-C {lab_pin.sym} 2020 720 0 0 {name=p104 lab=vdd}
-T {200 uA near weak inversion, gm about 2.4 mS for a 38 MHz pole at 10 pF} 1940 765 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 960 0 0 {name=MS w=100u l=2u ng=8 model=sg13_hv_nmos spiceprefix=X m=1}
-C {lab_pin.sym} 20 930 0 0 {name=p105 lab=out}
-C {lab_pin.sym} -20 960 0 0 {name=p106 lab=nb}
-C {lab_pin.sym} 20 990 0 0 {name=p107 lab=vss}
-C {lab_pin.sym} 20 960 0 0 {name=p108 lab=vss}
-T {40 times the local diode} -60 1005 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 960 0 0 {name=RZ w=4u l=4u model=rppd spiceprefix=X body=vss b=0 m=1}
-C {lab_pin.sym} 400 930 0 0 {name=p109 lab=x}
-C {lab_pin.sym} 400 990 0 0 {name=p110 lab=m}
-T {about 300 ohm, with the switch near 1/gm of the output device} 340 1005 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 960 0 0 {name=CC w=46u l=46u model=cap_cmim spiceprefix=X m=1}
-C {lab_pin.sym} 800 930 0 0 {name=p111 lab=m}
-C {lab_pin.sym} 800 990 0 0 {name=p112 lab=q}
-T {3.2 pF for a UGB near 6 MHz} 740 1005 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 960 0 0 {name=MQO1 w=10u l=0.45u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 1220 930 0 0 {name=p113 lab=q}
-C {lab_pin.sym} 1180 960 0 0 {name=p114 lab=cal_n}
-C {lab_pin.sym} 1220 990 0 0 {name=p115 lab=out}
-C {lab_pin.sym} 1220 960 0 0 {name=p116 lab=vss}
-T {closed in normal operation, part of the zero resistance} 1140 1005 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 960 0 0 {name=MQO2 w=20u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 1620 990 0 0 {name=p117 lab=q}
-C {lab_pin.sym} 1580 960 0 0 {name=p118 lab=cal}
-C {lab_pin.sym} 1620 930 0 0 {name=p119 lab=out}
-C {lab_pin.sym} 1620 960 0 0 {name=p120 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 960 0 0 {name=MQP1 w=4u l=0.45u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 2020 930 0 0 {name=p121 lab=q}
-C {lab_pin.sym} 1980 960 0 0 {name=p122 lab=pre}
-C {lab_pin.sym} 2020 990 0 0 {name=p123 lab=out}
-C {lab_pin.sym} 2020 960 0 0 {name=p124 lab=vss}
-T {also closed during the preset, which runs as a follower} 1940 1005 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=MQP2 w=8u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 20 1230 0 0 {name=p125 lab=q}
-C {lab_pin.sym} -20 1200 0 0 {name=p126 lab=pre_n}
-C {lab_pin.sym} 20 1170 0 0 {name=p127 lab=out}
-C {lab_pin.sym} 20 1200 0 0 {name=p128 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 1200 0 0 {name=MQR1 w=4u l=0.45u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 420 1170 0 0 {name=p129 lab=q}
-C {lab_pin.sym} 380 1200 0 0 {name=p130 lab=cal}
-C {lab_pin.sym} 420 1230 0 0 {name=p131 lab=qr}
-C {lab_pin.sym} 420 1200 0 0 {name=p132 lab=vss}
-T {holds the plate at vref while out integrates} 340 1245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 1200 0 0 {name=MQR2 w=8u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 820 1230 0 0 {name=p133 lab=q}
-C {lab_pin.sym} 780 1200 0 0 {name=p134 lab=cal_n}
-C {lab_pin.sym} 820 1170 0 0 {name=p135 lab=qr}
-C {lab_pin.sym} 820 1200 0 0 {name=p136 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1200 0 0 {name=MQR3 w=4u l=0.45u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 1220 1170 0 0 {name=p137 lab=qr}
-C {lab_pin.sym} 1180 1200 0 0 {name=p138 lab=pre_n}
-C {lab_pin.sym} 1220 1230 0 0 {name=p139 lab=vref}
-C {lab_pin.sym} 1220 1200 0 0 {name=p140 lab=vss}
-T {opens during the preset} 1140 1245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1200 0 0 {name=MQR4 w=8u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 1620 1230 0 0 {name=p141 lab=qr}
-C {lab_pin.sym} 1580 1200 0 0 {name=p142 lab=pre}
-C {lab_pin.sym} 1620 1170 0 0 {name=p143 lab=vref}
-C {lab_pin.sym} 1620 1200 0 0 {name=p144 lab=vdd}
+T {islet_stage2, second stage and class-A output} -300 -640 0 0 0.6 0.6 {}
+T {local bias} 0 -540 0 0 0.4 0.4 {}
+T {degenerated pair and folded cascode} 1900 -540 0 0 0.4 0.4 {}
+T {output and Miller compensation} 3400 -540 0 0 0.4 0.4 {}
+T {5 uA from the bias reference} 100 -365 0 0 0.2 0.2 {}
+T {diode of the local
+sink line} 100 400 0 0 0.2 0.2 {}
+T {holds the sink line low
+in power-down} 500 400 0 0 0.2 0.2 {}
+T {one Vdsat above
+the mirror gate} 860 400 0 0 0.2 0.2 {}
+T {puts pcas 1.3 V
+below the supply} 1220 -365 0 0 0.2 0.2 {}
+T {local inverter for
+the power-down clamp} 1580 -365 0 0 0.2 0.2 {}
+T {10 uA, Vdsat under 0.35 V} 2000 -365 0 0 0.2 0.2 {}
+T {wide-swing cascode
+mirror, 5 uA} 2000 400 0 0 0.2 0.2 {}
+T {gm about 130 uS at 5 uA
+before degeneration} 2040 -15 0 0 0.2 0.2 {}
+T {80 kohm, sets gm2 and with
+the pair loads the UGB} 2290 225 0 0 0.2 0.2 {}
+T {10 uA} 2590 400 0 0 0.2 0.2 {}
+T {turns the output device
+off in power-down} 3500 -365 0 0 0.2 0.2 {}
+T {about 300 ohm, with the switch
+near 1/gm of the output device} 3660 5 0 0 0.2 0.2 {}
+T {3.2 pF for a UGB near 6 MHz} 3660 105 0 0 0.2 0.2 {}
+T {The switch is placed on the output side of Cc, so its
+charge goes into a plate held by a low impedance and not
+into x. In calibration the plate is held at vref, the
+operating level of out.} 3900 50 0 0 0.2 0.2 {}
+T {holds the plate at
+vref while out
+integrates} 3575 225 0 0 0.2 0.2 {}
+T {opens during
+the preset} 3575 365 0 0 0.2 0.2 {}
+T {closed in normal operation,
+part of the zero resistance} 4150 345 0 0 0.2 0.2 {}
+T {also closed during the preset,
+which runs as a follower} 4550 345 0 0 0.2 0.2 {}
+T {200 uA near weak inversion,
+gm about 2.4 mS for a
+38 MHz pole at 10 pF} 5200 -365 0 0 0.2 0.2 {}
+T {40 times the local diode} 5200 400 0 0 0.2 0.2 {}
+N -300 -440 5130 -440 {lab=vdd}
+N -300 520 5130 520 {lab=vss}
+N 20 -370 20 -440 {lab=vdd}
+N 20 -340 30 -340 {lab=vdd}
+N 30 -340 30 -440 {lab=vdd}
+N 20 -310 20 390 {lab=nb}
+N 20 450 20 520 {lab=vss}
+N 20 420 30 420 {lab=vss}
+N 30 420 30 520 {lab=vss}
+N -20 420 -20 340 {lab=nb}
+N -20 340 20 340 {lab=nb}
+N 20 280 420 280 {lab=nb}
+N 420 390 420 280 {lab=nb}
+N 420 450 420 520 {lab=vss}
+N 420 420 430 420 {lab=vss}
+N 430 420 430 520 {lab=vss}
+N 780 -370 780 -440 {lab=vdd}
+N 780 -340 790 -340 {lab=vdd}
+N 790 -340 790 -440 {lab=vdd}
+N 780 -310 780 390 {lab=ncas}
+N 780 450 780 520 {lab=vss}
+N 780 420 790 420 {lab=vss}
+N 790 420 790 520 {lab=vss}
+N 740 420 740 340 {lab=ncas}
+N 740 340 780 340 {lab=ncas}
+N 1140 -370 1140 -440 {lab=vdd}
+N 1140 -340 1150 -340 {lab=vdd}
+N 1150 -340 1150 -440 {lab=vdd}
+N 1100 -340 1100 -260 {lab=pcas}
+N 1100 -260 1140 -260 {lab=pcas}
+N 1140 -310 1140 390 {lab=pcas}
+N 1140 450 1140 520 {lab=vss}
+N 1140 420 1150 420 {lab=vss}
+N 1150 420 1150 520 {lab=vss}
+N 1500 -370 1500 -440 {lab=vdd}
+N 1500 -340 1510 -340 {lab=vdd}
+N 1510 -340 1510 -440 {lab=vdd}
+N 1500 -310 1500 390 {lab=pd_n}
+N 1460 -340 1460 40 {lab=pd}
+N 1460 40 1460 420 {lab=pd}
+N 1500 40 1560 40 {lab=pd_n}
+N 1500 450 1500 520 {lab=vss}
+N 1500 420 1510 420 {lab=vss}
+N 1510 420 1510 520 {lab=vss}
+N 1920 -370 1920 -440 {lab=vdd}
+N 1920 -340 1930 -340 {lab=vdd}
+N 1930 -160 1930 -440 {lab=vdd}
+N 1920 -160 1930 -160 {lab=vdd}
+N 1920 -310 1920 -190 {lab=fl}
+N 1920 -130 1920 90 {lab=ml}
+N 1920 120 1930 120 {lab=vss}
+N 1930 120 1930 520 {lab=vss}
+N 1920 150 1920 390 {lab=sl}
+N 1920 420 1930 420 {lab=vss}
+N 1920 450 1920 520 {lab=vss}
+N 2280 -30 2280 -250 {lab=fl}
+N 2280 -250 1920 -250 {lab=fl}
+N 2280 0 2275 0 {lab=vss}
+N 2275 0 2275 520 {lab=vss}
+N 2280 30 2280 70 {lab=el}
+N 2280 70 2340 70 {lab=el}
+N 2340 70 2340 100 {lab=el}
+N 2340 160 2340 200 {lab=tail2}
+N 2720 -30 2720 -250 {lab=fr}
+N 2720 -250 3120 -250 {lab=fr}
+N 2720 0 2730 0 {lab=vss}
+N 2730 0 2730 520 {lab=vss}
+N 2720 30 2720 70 {lab=er}
+N 2720 70 2660 70 {lab=er}
+N 2660 70 2660 100 {lab=er}
+N 2660 160 2660 200 {lab=tail2}
+N 2340 200 2660 200 {lab=tail2}
+N 2500 390 2500 200 {lab=tail2}
+N 2500 450 2500 520 {lab=vss}
+N 2500 420 2510 420 {lab=vss}
+N 2510 420 2510 520 {lab=vss}
+N 3120 -370 3120 -440 {lab=vdd}
+N 3120 -340 3130 -340 {lab=vdd}
+N 3130 -160 3130 -440 {lab=vdd}
+N 3120 -160 3130 -160 {lab=vdd}
+N 3120 -310 3120 -190 {lab=fr}
+N 3120 -130 3120 90 {lab=x}
+N 3120 120 3130 120 {lab=vss}
+N 3130 120 3130 520 {lab=vss}
+N 3120 150 3120 390 {lab=sr}
+N 3120 420 3130 420 {lab=vss}
+N 3120 450 3120 520 {lab=vss}
+N 3120 -20 5000 -20 {lab=x}
+N 3420 -370 3420 -440 {lab=vdd}
+N 3420 -340 3430 -340 {lab=vdd}
+N 3430 -340 3430 -440 {lab=vdd}
+N 3420 -310 3420 -20 {lab=x}
+N 3560 -20 3560 0 {lab=x}
+N 3560 60 3560 100 {lab=m}
+N 3560 160 3560 190 {lab=q}
+N 3560 190 4780 190 {lab=q}
+N 3780 210 3780 190 {lab=q}
+N 3780 270 3780 350 {lab=qr}
+N 3780 240 3790 240 {lab=vss}
+N 3790 240 3790 295 {lab=vss}
+N 3980 210 3980 190 {lab=q}
+N 3980 270 3980 350 {lab=qr}
+N 3980 240 3990 240 {lab=vdd}
+N 3990 240 3990 295 {lab=vdd}
+N 3780 310 3980 310 {lab=qr}
+N 3780 410 3780 450 {lab=vref}
+N 3780 380 3790 380 {lab=vss}
+N 3790 380 3790 435 {lab=vss}
+N 3980 410 3980 450 {lab=vref}
+N 3980 380 3990 380 {lab=vdd}
+N 3990 380 3990 435 {lab=vdd}
+N 3780 450 3980 450 {lab=vref}
+N 4180 210 4180 190 {lab=q}
+N 4180 270 4180 330 {lab=out}
+N 4180 240 4190 240 {lab=vss}
+N 4190 240 4190 295 {lab=vss}
+N 4380 210 4380 190 {lab=q}
+N 4380 270 4380 330 {lab=out}
+N 4380 240 4390 240 {lab=vdd}
+N 4390 240 4390 295 {lab=vdd}
+N 4580 210 4580 190 {lab=q}
+N 4580 270 4580 330 {lab=out}
+N 4580 240 4590 240 {lab=vss}
+N 4590 240 4590 295 {lab=vss}
+N 4780 210 4780 190 {lab=q}
+N 4780 270 4780 330 {lab=out}
+N 4780 240 4790 240 {lab=vdd}
+N 4790 240 4790 295 {lab=vdd}
+N 4180 330 5120 330 {lab=out}
+N 5000 -20 5000 -340 {lab=x}
+N 5000 -340 5080 -340 {lab=x}
+N 5120 -370 5120 -440 {lab=vdd}
+N 5120 -340 5130 -340 {lab=vdd}
+N 5130 -340 5130 -440 {lab=vdd}
+N 5120 -310 5120 390 {lab=out}
+N 5120 450 5120 520 {lab=vss}
+N 5120 420 5130 420 {lab=vss}
+N 5130 420 5130 520 {lab=vss}
+N 5120 100 5300 100 {lab=out}
+C {ipin.sym} -300 -240 0 0 {name=p1 lab=dl}
+C {ipin.sym} -300 -200 0 0 {name=p2 lab=dr}
+C {opin.sym} 5300 100 0 0 {name=p3 lab=out}
+C {ipin.sym} -300 -120 0 0 {name=p4 lab=cal}
+C {ipin.sym} -300 -80 0 0 {name=p5 lab=cal_n}
+C {ipin.sym} -300 -40 0 0 {name=p6 lab=pre}
+C {ipin.sym} -300 0 0 0 {name=p7 lab=pre_n}
+C {ipin.sym} -300 40 0 0 {name=p8 lab=pd}
+C {ipin.sym} -300 120 0 0 {name=p9 lab=vbp}
+C {iopin.sym} -300 200 0 1 {name=p10 lab=vref}
+C {iopin.sym} -300 -440 0 1 {name=p11 lab=vdd}
+C {iopin.sym} -300 520 0 1 {name=p12 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -340 0 0 {name=MB1 w=10u l=4u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} -20 -340 0 0 {name=l1 lab=vbp}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 420 0 0 {name=MB2 w=2.5u l=2u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {lab_wire.sym} 220 280 0 0 {name=l2 lab=nb}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 420 0 0 {name=MB3 w=1u l=0.45u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 380 420 0 0 {name=l3 lab=pd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 760 -340 0 0 {name=MB4 w=10u l=4u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 740 -340 0 0 {name=l4 lab=vbp}
+C {sg13g2_pr/sg13_hv_nmos.sym} 760 420 0 0 {name=MB5 w=1.2u l=4u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {lab_wire.sym} 780 0 1 0 {name=l5 lab=ncas}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1120 -340 0 0 {name=MB6 w=4u l=4u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1120 420 0 0 {name=MB7 w=2.5u l=2u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 1100 420 0 0 {name=l6 lab=nb}
+C {lab_wire.sym} 1140 0 1 0 {name=l7 lab=pcas}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1480 -340 0 0 {name=MXI1 w=1u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1480 420 0 0 {name=MXI2 w=1u l=0.45u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 1460 40 0 0 {name=l8 lab=pd}
+C {lab_pin.sym} 1560 40 0 1 {name=l9 lab=pd_n}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -340 0 0 {name=MPL w=20u l=4u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 1880 -340 0 0 {name=l10 lab=vbp}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -160 0 0 {name=MPCL w=10u l=1u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 1880 -160 0 0 {name=l11 lab=pcas}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 120 0 0 {name=MNCL w=4u l=1u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 1880 120 0 0 {name=l12 lab=ncas}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 420 0 0 {name=MNL w=4u l=4u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 1880 420 0 0 {name=l13 lab=ml}
+C {lab_wire.sym} 2100 -250 0 0 {name=l14 lab=fl}
+C {lab_wire.sym} 1920 -20 1 0 {name=l15 lab=ml}
+C {lab_wire.sym} 1920 270 1 0 {name=l16 lab=sl}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 0 0 1 {name=MIL w=10u l=1u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 2320 0 0 1 {name=l17 lab=dl}
+C {lab_wire.sym} 2320 70 0 0 {name=l18 lab=el}
+C {sg13g2_pr/rppd.sym} 2340 130 0 0 {name=RSL w=1u l=308u model=rppd spiceprefix=X body=vss b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 0 0 0 {name=MIR w=10u l=1u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 2680 0 0 0 {name=l19 lab=dr}
+C {lab_wire.sym} 2700 70 0 0 {name=l20 lab=er}
+C {sg13g2_pr/rppd.sym} 2660 130 0 1 {name=RSR w=1u l=308u model=rppd spiceprefix=X body=vss b=0 m=1}
+C {lab_wire.sym} 2440 200 0 0 {name=l21 lab=tail2}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2480 420 0 0 {name=MT2 w=5u l=2u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 2460 420 0 0 {name=l22 lab=nb}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3100 -340 0 0 {name=MPR w=20u l=4u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 3080 -340 0 0 {name=l23 lab=vbp}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3100 -160 0 0 {name=MPCR w=10u l=1u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 3080 -160 0 0 {name=l24 lab=pcas}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3100 120 0 0 {name=MNCR w=4u l=1u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 3080 120 0 0 {name=l25 lab=ncas}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3100 420 0 0 {name=MNR w=4u l=4u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 3080 420 0 0 {name=l26 lab=ml}
+C {lab_wire.sym} 2900 -250 0 0 {name=l27 lab=fr}
+C {lab_wire.sym} 3120 270 1 0 {name=l28 lab=sr}
+C {lab_wire.sym} 3280 -20 0 0 {name=l29 lab=x}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3400 -340 0 0 {name=MXP w=1u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 3380 -340 0 0 {name=l30 lab=pd_n}
+C {sg13g2_pr/rppd.sym} 3560 30 0 0 {name=RZ w=4u l=4u model=rppd spiceprefix=X body=vss b=0 m=1}
+C {lab_wire.sym} 3560 80 1 0 {name=l31 lab=m}
+C {sg13g2_pr/cap_cmim.sym} 3560 130 0 0 {name=CC w=46u l=46u model=cap_cmim spiceprefix=X m=1}
+C {lab_wire.sym} 3680 190 0 0 {name=l32 lab=q}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3760 240 0 0 {name=MQR1 w=4u l=0.45u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 3740 240 0 0 {name=l33 lab=cal}
+C {lab_pin.sym} 3790 295 0 1 {name=l34 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3960 240 2 1 {name=MQR2 w=8u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 3940 240 0 0 {name=l35 lab=cal_n}
+C {lab_pin.sym} 3990 295 0 1 {name=l36 lab=vdd}
+C {lab_wire.sym} 3900 310 0 0 {name=l37 lab=qr}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3760 380 0 0 {name=MQR3 w=4u l=0.45u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 3740 380 0 0 {name=l38 lab=pre_n}
+C {lab_pin.sym} 3790 435 0 1 {name=l39 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3960 380 2 1 {name=MQR4 w=8u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 3940 380 0 0 {name=l40 lab=pre}
+C {lab_pin.sym} 3990 435 0 1 {name=l41 lab=vdd}
+C {lab_pin.sym} 3780 450 0 0 {name=l42 lab=vref}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4160 240 0 0 {name=MQO1 w=10u l=0.45u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 4140 240 0 0 {name=l43 lab=cal_n}
+C {lab_pin.sym} 4190 295 0 1 {name=l44 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4360 240 2 1 {name=MQO2 w=20u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 4340 240 0 0 {name=l45 lab=cal}
+C {lab_pin.sym} 4390 295 0 1 {name=l46 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4560 240 0 0 {name=MQP1 w=4u l=0.45u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 4540 240 0 0 {name=l47 lab=pre}
+C {lab_pin.sym} 4590 295 0 1 {name=l48 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4760 240 2 1 {name=MQP2 w=8u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 4740 240 0 0 {name=l49 lab=pre_n}
+C {lab_pin.sym} 4790 295 0 1 {name=l50 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5100 -340 0 0 {name=MO w=240u l=0.45u ng=16 model=sg13_hv_pmos spiceprefix=X m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5100 420 0 0 {name=MS w=100u l=2u ng=8 model=sg13_hv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 5080 420 0 0 {name=l51 lab=nb}
