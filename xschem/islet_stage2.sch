@@ -214,38 +214,34 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 1120 -340 0 0 {name=MB6 w=4u l=4u model=sg13_hv_p
 C {sg13g2_pr/sg13_hv_nmos.sym} 1120 420 0 0 {name=MB7 w=2.5u l=2u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
 C {lab_pin.sym} 1100 420 0 0 {name=l6 lab=nb}
 C {lab_wire.sym} 1140 0 1 0 {name=l7 lab=pcas}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1480 -340 0 0 {name=MXI1 w=1u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1480 420 0 0 {name=MXI2 w=1u l=0.45u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 1460 40 0 0 {name=l8 lab=pd}
-C {lab_pin.sym} 1560 40 0 1 {name=l9 lab=pd_n}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 0 0 1 {name=MIL w=10u l=1u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 2320 0 0 1 {name=l17 lab=dl}
+C {lab_wire.sym} 2320 70 0 0 {name=l18 lab=el}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 0 0 0 {name=MIR w=10u l=1u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 2680 0 0 0 {name=l19 lab=dr}
+C {lab_wire.sym} 2700 70 0 0 {name=l20 lab=er}
+C {sg13g2_pr/rppd.sym} 2340 130 0 0 {name=RSL w=1u l=308u model=rppd spiceprefix=X body=vss b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2660 130 0 1 {name=RSR w=1u l=308u model=rppd spiceprefix=X body=vss b=0 m=1}
+C {lab_wire.sym} 2440 200 0 0 {name=l21 lab=tail2}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2480 420 0 0 {name=MT2 w=5u l=2u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 2460 420 0 0 {name=l22 lab=nb}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -340 0 0 {name=MPL w=20u l=4u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
 C {lab_pin.sym} 1880 -340 0 0 {name=l10 lab=vbp}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3100 -340 0 0 {name=MPR w=20u l=4u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 3080 -340 0 0 {name=l23 lab=vbp}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -160 0 0 {name=MPCL w=10u l=1u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
 C {lab_pin.sym} 1880 -160 0 0 {name=l11 lab=pcas}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3100 -160 0 0 {name=MPCR w=10u l=1u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 3080 -160 0 0 {name=l24 lab=pcas}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1900 120 0 0 {name=MNCL w=4u l=1u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
 C {lab_pin.sym} 1880 120 0 0 {name=l12 lab=ncas}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3100 120 0 0 {name=MNCR w=4u l=1u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 3080 120 0 0 {name=l25 lab=ncas}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1900 420 0 0 {name=MNL w=4u l=4u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
 C {lab_pin.sym} 1880 420 0 0 {name=l13 lab=ml}
 C {lab_wire.sym} 2100 -250 0 0 {name=l14 lab=fl}
 C {lab_wire.sym} 1920 -20 1 0 {name=l15 lab=ml}
 C {lab_wire.sym} 1920 270 1 0 {name=l16 lab=sl}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2300 0 0 1 {name=MIL w=10u l=1u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 2320 0 0 1 {name=l17 lab=dl}
-C {lab_wire.sym} 2320 70 0 0 {name=l18 lab=el}
-C {sg13g2_pr/rppd.sym} 2340 130 0 0 {name=RSL w=1u l=308u model=rppd spiceprefix=X body=vss b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2700 0 0 0 {name=MIR w=10u l=1u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 2680 0 0 0 {name=l19 lab=dr}
-C {lab_wire.sym} 2700 70 0 0 {name=l20 lab=er}
-C {sg13g2_pr/rppd.sym} 2660 130 0 1 {name=RSR w=1u l=308u model=rppd spiceprefix=X body=vss b=0 m=1}
-C {lab_wire.sym} 2440 200 0 0 {name=l21 lab=tail2}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2480 420 0 0 {name=MT2 w=5u l=2u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 2460 420 0 0 {name=l22 lab=nb}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3100 -340 0 0 {name=MPR w=20u l=4u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 3080 -340 0 0 {name=l23 lab=vbp}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3100 -160 0 0 {name=MPCR w=10u l=1u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 3080 -160 0 0 {name=l24 lab=pcas}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3100 120 0 0 {name=MNCR w=4u l=1u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 3080 120 0 0 {name=l25 lab=ncas}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3100 420 0 0 {name=MNR w=4u l=4u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
 C {lab_pin.sym} 3080 420 0 0 {name=l26 lab=ml}
 C {lab_wire.sym} 2900 -250 0 0 {name=l27 lab=fr}
@@ -253,10 +249,29 @@ C {lab_wire.sym} 3120 270 1 0 {name=l28 lab=sr}
 C {lab_wire.sym} 3280 -20 0 0 {name=l29 lab=x}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3400 -340 0 0 {name=MXP w=1u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
 C {lab_pin.sym} 3380 -340 0 0 {name=l30 lab=pd_n}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1480 -340 0 0 {name=MXI1 w=1u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1480 420 0 0 {name=MXI2 w=1u l=0.45u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 1460 40 0 0 {name=l8 lab=pd}
+C {lab_pin.sym} 1560 40 0 1 {name=l9 lab=pd_n}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5100 -340 0 0 {name=MO w=240u l=0.45u ng=16 model=sg13_hv_pmos spiceprefix=X m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5100 420 0 0 {name=MS w=100u l=2u ng=8 model=sg13_hv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 5080 420 0 0 {name=l51 lab=nb}
 C {sg13g2_pr/rppd.sym} 3560 30 0 0 {name=RZ w=4u l=4u model=rppd spiceprefix=X body=vss b=0 m=1}
 C {lab_wire.sym} 3560 80 1 0 {name=l31 lab=m}
 C {sg13g2_pr/cap_cmim.sym} 3560 130 0 0 {name=CC w=46u l=46u model=cap_cmim spiceprefix=X m=1}
 C {lab_wire.sym} 3680 190 0 0 {name=l32 lab=q}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4160 240 0 0 {name=MQO1 w=10u l=0.45u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 4140 240 0 0 {name=l43 lab=cal_n}
+C {lab_pin.sym} 4190 295 0 1 {name=l44 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4360 240 2 1 {name=MQO2 w=20u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 4340 240 0 0 {name=l45 lab=cal}
+C {lab_pin.sym} 4390 295 0 1 {name=l46 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4560 240 0 0 {name=MQP1 w=4u l=0.45u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 4540 240 0 0 {name=l47 lab=pre}
+C {lab_pin.sym} 4590 295 0 1 {name=l48 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4760 240 2 1 {name=MQP2 w=8u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 4740 240 0 0 {name=l49 lab=pre_n}
+C {lab_pin.sym} 4790 295 0 1 {name=l50 lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3760 240 0 0 {name=MQR1 w=4u l=0.45u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
 C {lab_pin.sym} 3740 240 0 0 {name=l33 lab=cal}
 C {lab_pin.sym} 3790 295 0 1 {name=l34 lab=vss}
@@ -271,18 +286,3 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 3960 380 2 1 {name=MQR4 w=8u l=0.45u model=sg13_h
 C {lab_pin.sym} 3940 380 0 0 {name=l40 lab=pre}
 C {lab_pin.sym} 3990 435 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 3780 450 0 0 {name=l42 lab=vref}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4160 240 0 0 {name=MQO1 w=10u l=0.45u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 4140 240 0 0 {name=l43 lab=cal_n}
-C {lab_pin.sym} 4190 295 0 1 {name=l44 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4360 240 2 1 {name=MQO2 w=20u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 4340 240 0 0 {name=l45 lab=cal}
-C {lab_pin.sym} 4390 295 0 1 {name=l46 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4560 240 0 0 {name=MQP1 w=4u l=0.45u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 4540 240 0 0 {name=l47 lab=pre}
-C {lab_pin.sym} 4590 295 0 1 {name=l48 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4760 240 2 1 {name=MQP2 w=8u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 4740 240 0 0 {name=l49 lab=pre_n}
-C {lab_pin.sym} 4790 295 0 1 {name=l50 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5100 -340 0 0 {name=MO w=240u l=0.45u ng=16 model=sg13_hv_pmos spiceprefix=X m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5100 420 0 0 {name=MS w=100u l=2u ng=8 model=sg13_hv_nmos spiceprefix=X m=1}
-C {lab_pin.sym} 5080 420 0 0 {name=l51 lab=nb}
