@@ -4,301 +4,320 @@ K {}
 V {}
 S {}
 E {}
-T {islet_trim, typed out by scripts/schematic.tcl from xschem/src/islet_trim.tcl} -400 -200 0 0 0.4 0.4 {}
-C {ipin.sym} -400 0 0 0 {name=p1 lab=sign}
-C {ipin.sym} -400 40 0 0 {name=p2 lab=sign_n}
-C {ipin.sym} -400 80 0 0 {name=p3 lab=b0}
-C {ipin.sym} -400 120 0 0 {name=p4 lab=b0_n}
-C {ipin.sym} -400 160 0 0 {name=p5 lab=b1}
-C {ipin.sym} -400 200 0 0 {name=p6 lab=b1_n}
-C {ipin.sym} -400 240 0 0 {name=p7 lab=b2}
-C {ipin.sym} -400 280 0 0 {name=p8 lab=b2_n}
-C {ipin.sym} -400 320 0 0 {name=p9 lab=b3}
-C {ipin.sym} -400 360 0 0 {name=p10 lab=b3_n}
-C {ipin.sym} -400 400 0 0 {name=p11 lab=b4}
-C {ipin.sym} -400 440 0 0 {name=p12 lab=b4_n}
-C {ipin.sym} -400 480 0 0 {name=p13 lab=b5}
-C {ipin.sym} -400 520 0 0 {name=p14 lab=b5_n}
-C {ipin.sym} -400 560 0 0 {name=p15 lab=b6}
-C {ipin.sym} -400 600 0 0 {name=p16 lab=b6_n}
-C {ipin.sym} -400 640 0 0 {name=p17 lab=half}
-C {ipin.sym} -400 680 0 0 {name=p18 lab=half_n}
-C {ipin.sym} -400 720 0 0 {name=p19 lab=vbn}
-C {ipin.sym} -400 760 0 0 {name=p20 lab=vcasn}
-C {iopin.sym} -400 800 0 0 {name=p21 lab=tapl}
-C {iopin.sym} -400 840 0 0 {name=p22 lab=tapr}
-C {iopin.sym} -400 880 0 0 {name=p23 lab=dl}
-C {iopin.sym} -400 920 0 0 {name=p24 lab=dr}
-C {iopin.sym} -400 960 0 0 {name=p25 lab=vdd}
-C {iopin.sym} -400 1000 0 0 {name=p26 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MU0_1 w=2u l=36u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 20 -30 0 0 {name=p27 lab=c0}
-C {lab_pin.sym} -20 0 0 0 {name=p28 lab=vbn}
-C {lab_pin.sym} 20 30 0 0 {name=p29 lab=vss}
-C {lab_pin.sym} 20 0 0 0 {name=p30 lab=vss}
-T {72 um2 at gm/Id near 5 for 0.3 % sigma, 0.43 uA} -60 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=MC0 w=2u l=1u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 420 -30 0 0 {name=p31 lab=s0}
-C {lab_pin.sym} 380 0 0 0 {name=p32 lab=vcasn}
-C {lab_pin.sym} 420 30 0 0 {name=p33 lab=c0}
-C {lab_pin.sym} 420 0 0 0 {name=p34 lab=vss}
-T {cascode, holds the unit Vds fixed whichever way it is steered} 340 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=MON0 w=1u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 820 30 0 0 {name=p35 lab=tapbus}
-C {lab_pin.sym} 780 0 0 0 {name=p36 lab=b0_n}
-C {lab_pin.sym} 820 -30 0 0 {name=p37 lab=s0}
-C {lab_pin.sym} 820 0 0 0 {name=p38 lab=vdd}
-T {on with 3 V of gate drive, 3 kohm at most} 740 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=MOFF0 w=1u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 1220 30 0 0 {name=p39 lab=vdd}
-C {lab_pin.sym} 1180 0 0 0 {name=p40 lab=b0}
-C {lab_pin.sym} 1220 -30 0 0 {name=p41 lab=s0}
-C {lab_pin.sym} 1220 0 0 0 {name=p42 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 0 0 0 {name=MU1_1 w=2u l=36u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 1620 -30 0 0 {name=p43 lab=c1}
-C {lab_pin.sym} 1580 0 0 0 {name=p44 lab=vbn}
-C {lab_pin.sym} 1620 30 0 0 {name=p45 lab=vss}
-C {lab_pin.sym} 1620 0 0 0 {name=p46 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 0 0 0 {name=MU1_2 w=2u l=36u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 2020 -30 0 0 {name=p47 lab=c1}
-C {lab_pin.sym} 1980 0 0 0 {name=p48 lab=vbn}
-C {lab_pin.sym} 2020 30 0 0 {name=p49 lab=vss}
-C {lab_pin.sym} 2020 0 0 0 {name=p50 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 240 0 0 {name=MC1 w=4u l=1u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 20 210 0 0 {name=p51 lab=s1}
-C {lab_pin.sym} -20 240 0 0 {name=p52 lab=vcasn}
-C {lab_pin.sym} 20 270 0 0 {name=p53 lab=c1}
-C {lab_pin.sym} 20 240 0 0 {name=p54 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 240 0 0 {name=MON1 w=1u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 420 270 0 0 {name=p55 lab=tapbus}
-C {lab_pin.sym} 380 240 0 0 {name=p56 lab=b1_n}
-C {lab_pin.sym} 420 210 0 0 {name=p57 lab=s1}
-C {lab_pin.sym} 420 240 0 0 {name=p58 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 240 0 0 {name=MOFF1 w=1u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 820 270 0 0 {name=p59 lab=vdd}
-C {lab_pin.sym} 780 240 0 0 {name=p60 lab=b1}
-C {lab_pin.sym} 820 210 0 0 {name=p61 lab=s1}
-C {lab_pin.sym} 820 240 0 0 {name=p62 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 240 0 0 {name=MU2_1 w=2u l=36u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 1220 210 0 0 {name=p63 lab=c2}
-C {lab_pin.sym} 1180 240 0 0 {name=p64 lab=vbn}
-C {lab_pin.sym} 1220 270 0 0 {name=p65 lab=vss}
-C {lab_pin.sym} 1220 240 0 0 {name=p66 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 240 0 0 {name=MU2_2 w=2u l=36u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 1620 210 0 0 {name=p67 lab=c2}
-C {lab_pin.sym} 1580 240 0 0 {name=p68 lab=vbn}
-C {lab_pin.sym} 1620 270 0 0 {name=p69 lab=vss}
-C {lab_pin.sym} 1620 240 0 0 {name=p70 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 240 0 0 {name=MU2_3 w=2u l=36u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 2020 210 0 0 {name=p71 lab=c2}
-C {lab_pin.sym} 1980 240 0 0 {name=p72 lab=vbn}
-C {lab_pin.sym} 2020 270 0 0 {name=p73 lab=vss}
-C {lab_pin.sym} 2020 240 0 0 {name=p74 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 480 0 0 {name=MU2_4 w=2u l=36u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 20 450 0 0 {name=p75 lab=c2}
-C {lab_pin.sym} -20 480 0 0 {name=p76 lab=vbn}
-C {lab_pin.sym} 20 510 0 0 {name=p77 lab=vss}
-C {lab_pin.sym} 20 480 0 0 {name=p78 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 480 0 0 {name=MC2 w=8u l=1u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 420 450 0 0 {name=p79 lab=s2}
-C {lab_pin.sym} 380 480 0 0 {name=p80 lab=vcasn}
-C {lab_pin.sym} 420 510 0 0 {name=p81 lab=c2}
-C {lab_pin.sym} 420 480 0 0 {name=p82 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 480 0 0 {name=MON2 w=1u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 820 510 0 0 {name=p83 lab=tapbus}
-C {lab_pin.sym} 780 480 0 0 {name=p84 lab=b2_n}
-C {lab_pin.sym} 820 450 0 0 {name=p85 lab=s2}
-C {lab_pin.sym} 820 480 0 0 {name=p86 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 480 0 0 {name=MOFF2 w=1u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 1220 510 0 0 {name=p87 lab=vdd}
-C {lab_pin.sym} 1180 480 0 0 {name=p88 lab=b2}
-C {lab_pin.sym} 1220 450 0 0 {name=p89 lab=s2}
-C {lab_pin.sym} 1220 480 0 0 {name=p90 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 480 0 0 {name=MU3_1 w=2u l=36u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 1620 450 0 0 {name=p91 lab=c3}
-C {lab_pin.sym} 1580 480 0 0 {name=p92 lab=vbn}
-C {lab_pin.sym} 1620 510 0 0 {name=p93 lab=vss}
-C {lab_pin.sym} 1620 480 0 0 {name=p94 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 480 0 0 {name=MU3_2 w=2u l=36u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 2020 450 0 0 {name=p95 lab=c3}
-C {lab_pin.sym} 1980 480 0 0 {name=p96 lab=vbn}
-C {lab_pin.sym} 2020 510 0 0 {name=p97 lab=vss}
-C {lab_pin.sym} 2020 480 0 0 {name=p98 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 720 0 0 {name=MU3_3 w=2u l=36u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 20 690 0 0 {name=p99 lab=c3}
-C {lab_pin.sym} -20 720 0 0 {name=p100 lab=vbn}
-C {lab_pin.sym} 20 750 0 0 {name=p101 lab=vss}
-C {lab_pin.sym} 20 720 0 0 {name=p102 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 720 0 0 {name=MU3_4 w=2u l=36u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 420 690 0 0 {name=p103 lab=c3}
-C {lab_pin.sym} 380 720 0 0 {name=p104 lab=vbn}
-C {lab_pin.sym} 420 750 0 0 {name=p105 lab=vss}
-C {lab_pin.sym} 420 720 0 0 {name=p106 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 720 0 0 {name=MU3_5 w=2u l=36u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 820 690 0 0 {name=p107 lab=c3}
-C {lab_pin.sym} 780 720 0 0 {name=p108 lab=vbn}
-C {lab_pin.sym} 820 750 0 0 {name=p109 lab=vss}
-C {lab_pin.sym} 820 720 0 0 {name=p110 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 720 0 0 {name=MU3_6 w=2u l=36u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 1220 690 0 0 {name=p111 lab=c3}
-C {lab_pin.sym} 1180 720 0 0 {name=p112 lab=vbn}
-C {lab_pin.sym} 1220 750 0 0 {name=p113 lab=vss}
-C {lab_pin.sym} 1220 720 0 0 {name=p114 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 720 0 0 {name=MU3_7 w=2u l=36u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 1620 690 0 0 {name=p115 lab=c3}
-C {lab_pin.sym} 1580 720 0 0 {name=p116 lab=vbn}
-C {lab_pin.sym} 1620 750 0 0 {name=p117 lab=vss}
-C {lab_pin.sym} 1620 720 0 0 {name=p118 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 720 0 0 {name=MU3_8 w=2u l=36u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 2020 690 0 0 {name=p119 lab=c3}
-C {lab_pin.sym} 1980 720 0 0 {name=p120 lab=vbn}
-C {lab_pin.sym} 2020 750 0 0 {name=p121 lab=vss}
-C {lab_pin.sym} 2020 720 0 0 {name=p122 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 960 0 0 {name=MC3 w=16u l=1u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 20 930 0 0 {name=p123 lab=s3}
-C {lab_pin.sym} -20 960 0 0 {name=p124 lab=vcasn}
-C {lab_pin.sym} 20 990 0 0 {name=p125 lab=c3}
-C {lab_pin.sym} 20 960 0 0 {name=p126 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 960 0 0 {name=MON3 w=1u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 420 990 0 0 {name=p127 lab=tapbus}
-C {lab_pin.sym} 380 960 0 0 {name=p128 lab=b3_n}
-C {lab_pin.sym} 420 930 0 0 {name=p129 lab=s3}
-C {lab_pin.sym} 420 960 0 0 {name=p130 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 960 0 0 {name=MOFF3 w=1u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 820 990 0 0 {name=p131 lab=vdd}
-C {lab_pin.sym} 780 960 0 0 {name=p132 lab=b3}
-C {lab_pin.sym} 820 930 0 0 {name=p133 lab=s3}
-C {lab_pin.sym} 820 960 0 0 {name=p134 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 960 0 0 {name=MU4_1 w=2u l=36u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 1220 930 0 0 {name=p135 lab=c4}
-C {lab_pin.sym} 1180 960 0 0 {name=p136 lab=vbn}
-C {lab_pin.sym} 1220 990 0 0 {name=p137 lab=vss}
-C {lab_pin.sym} 1220 960 0 0 {name=p138 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 960 0 0 {name=MC4 w=2u l=1u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 1620 930 0 0 {name=p139 lab=s4}
-C {lab_pin.sym} 1580 960 0 0 {name=p140 lab=vcasn}
-C {lab_pin.sym} 1620 990 0 0 {name=p141 lab=c4}
-C {lab_pin.sym} 1620 960 0 0 {name=p142 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 960 0 0 {name=MON4 w=1u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 2020 990 0 0 {name=p143 lab=drainbus}
-C {lab_pin.sym} 1980 960 0 0 {name=p144 lab=b4_n}
-C {lab_pin.sym} 2020 930 0 0 {name=p145 lab=s4}
-C {lab_pin.sym} 2020 960 0 0 {name=p146 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=MOFF4 w=1u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 20 1230 0 0 {name=p147 lab=vdd}
-C {lab_pin.sym} -20 1200 0 0 {name=p148 lab=b4}
-C {lab_pin.sym} 20 1170 0 0 {name=p149 lab=s4}
-C {lab_pin.sym} 20 1200 0 0 {name=p150 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 1200 0 0 {name=MU5_1 w=2u l=36u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 420 1170 0 0 {name=p151 lab=c5}
-C {lab_pin.sym} 380 1200 0 0 {name=p152 lab=vbn}
-C {lab_pin.sym} 420 1230 0 0 {name=p153 lab=vss}
-C {lab_pin.sym} 420 1200 0 0 {name=p154 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 1200 0 0 {name=MU5_2 w=2u l=36u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 820 1170 0 0 {name=p155 lab=c5}
-C {lab_pin.sym} 780 1200 0 0 {name=p156 lab=vbn}
-C {lab_pin.sym} 820 1230 0 0 {name=p157 lab=vss}
-C {lab_pin.sym} 820 1200 0 0 {name=p158 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1200 0 0 {name=MC5 w=4u l=1u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 1220 1170 0 0 {name=p159 lab=s5}
-C {lab_pin.sym} 1180 1200 0 0 {name=p160 lab=vcasn}
-C {lab_pin.sym} 1220 1230 0 0 {name=p161 lab=c5}
-C {lab_pin.sym} 1220 1200 0 0 {name=p162 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1200 0 0 {name=MON5 w=1u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 1620 1230 0 0 {name=p163 lab=drainbus}
-C {lab_pin.sym} 1580 1200 0 0 {name=p164 lab=b5_n}
-C {lab_pin.sym} 1620 1170 0 0 {name=p165 lab=s5}
-C {lab_pin.sym} 1620 1200 0 0 {name=p166 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 1200 0 0 {name=MOFF5 w=1u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 2020 1230 0 0 {name=p167 lab=vdd}
-C {lab_pin.sym} 1980 1200 0 0 {name=p168 lab=b5}
-C {lab_pin.sym} 2020 1170 0 0 {name=p169 lab=s5}
-C {lab_pin.sym} 2020 1200 0 0 {name=p170 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1440 0 0 {name=MU6_1 w=2u l=36u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 20 1410 0 0 {name=p171 lab=c6}
-C {lab_pin.sym} -20 1440 0 0 {name=p172 lab=vbn}
-C {lab_pin.sym} 20 1470 0 0 {name=p173 lab=vss}
-C {lab_pin.sym} 20 1440 0 0 {name=p174 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 1440 0 0 {name=MU6_2 w=2u l=36u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 420 1410 0 0 {name=p175 lab=c6}
-C {lab_pin.sym} 380 1440 0 0 {name=p176 lab=vbn}
-C {lab_pin.sym} 420 1470 0 0 {name=p177 lab=vss}
-C {lab_pin.sym} 420 1440 0 0 {name=p178 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 1440 0 0 {name=MU6_3 w=2u l=36u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 820 1410 0 0 {name=p179 lab=c6}
-C {lab_pin.sym} 780 1440 0 0 {name=p180 lab=vbn}
-C {lab_pin.sym} 820 1470 0 0 {name=p181 lab=vss}
-C {lab_pin.sym} 820 1440 0 0 {name=p182 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1440 0 0 {name=MU6_4 w=2u l=36u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 1220 1410 0 0 {name=p183 lab=c6}
-C {lab_pin.sym} 1180 1440 0 0 {name=p184 lab=vbn}
-C {lab_pin.sym} 1220 1470 0 0 {name=p185 lab=vss}
-C {lab_pin.sym} 1220 1440 0 0 {name=p186 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1440 0 0 {name=MC6 w=8u l=1u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 1620 1410 0 0 {name=p187 lab=s6}
-C {lab_pin.sym} 1580 1440 0 0 {name=p188 lab=vcasn}
-C {lab_pin.sym} 1620 1470 0 0 {name=p189 lab=c6}
-C {lab_pin.sym} 1620 1440 0 0 {name=p190 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 1440 0 0 {name=MON6 w=1u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 2020 1470 0 0 {name=p191 lab=drainbus}
-C {lab_pin.sym} 1980 1440 0 0 {name=p192 lab=b6_n}
-C {lab_pin.sym} 2020 1410 0 0 {name=p193 lab=s6}
-C {lab_pin.sym} 2020 1440 0 0 {name=p194 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1680 0 0 {name=MOFF6 w=1u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 20 1710 0 0 {name=p195 lab=vdd}
-C {lab_pin.sym} -20 1680 0 0 {name=p196 lab=b6}
-C {lab_pin.sym} 20 1650 0 0 {name=p197 lab=s6}
-C {lab_pin.sym} 20 1680 0 0 {name=p198 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 1680 0 0 {name=MTR w=2u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 420 1710 0 0 {name=p199 lab=tapr}
-C {lab_pin.sym} 380 1680 0 0 {name=p200 lab=sign_n}
-C {lab_pin.sym} 420 1650 0 0 {name=p201 lab=tapbus}
-C {lab_pin.sym} 420 1680 0 0 {name=p202 lab=vdd}
-T {carries up to 15 units} 340 1725 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 1680 0 0 {name=MTL w=2u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 820 1710 0 0 {name=p203 lab=tapl}
-C {lab_pin.sym} 780 1680 0 0 {name=p204 lab=sign}
-C {lab_pin.sym} 820 1650 0 0 {name=p205 lab=tapbus}
-C {lab_pin.sym} 820 1680 0 0 {name=p206 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1680 0 0 {name=MDR w=2u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 1220 1710 0 0 {name=p207 lab=dr}
-C {lab_pin.sym} 1180 1680 0 0 {name=p208 lab=sign_n}
-C {lab_pin.sym} 1220 1650 0 0 {name=p209 lab=drainbus}
-C {lab_pin.sym} 1220 1680 0 0 {name=p210 lab=vdd}
-T {carries up to 7 units} 1140 1725 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1680 0 0 {name=MDL w=2u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 1620 1710 0 0 {name=p211 lab=dl}
-C {lab_pin.sym} 1580 1680 0 0 {name=p212 lab=sign}
-C {lab_pin.sym} 1620 1650 0 0 {name=p213 lab=drainbus}
-C {lab_pin.sym} 1620 1680 0 0 {name=p214 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1680 0 0 {name=MUH w=1u l=36u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 2020 1650 0 0 {name=p215 lab=ch}
-C {lab_pin.sym} 1980 1680 0 0 {name=p216 lab=vbn}
-C {lab_pin.sym} 2020 1710 0 0 {name=p217 lab=vss}
-C {lab_pin.sym} 2020 1680 0 0 {name=p218 lab=vss}
-T {half unit, 10 % is enough} 1940 1725 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1920 0 0 {name=MCH w=1u l=1u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 20 1890 0 0 {name=p219 lab=sh}
-C {lab_pin.sym} -20 1920 0 0 {name=p220 lab=vcasn}
-C {lab_pin.sym} 20 1950 0 0 {name=p221 lab=ch}
-C {lab_pin.sym} 20 1920 0 0 {name=p222 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 1920 0 0 {name=MHON w=1u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 420 1950 0 0 {name=p223 lab=halfbus}
-C {lab_pin.sym} 380 1920 0 0 {name=p224 lab=half_n}
-C {lab_pin.sym} 420 1890 0 0 {name=p225 lab=sh}
-C {lab_pin.sym} 420 1920 0 0 {name=p226 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 1920 0 0 {name=MHOFF w=1u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 820 1950 0 0 {name=p227 lab=vdd}
-C {lab_pin.sym} 780 1920 0 0 {name=p228 lab=half}
-C {lab_pin.sym} 820 1890 0 0 {name=p229 lab=sh}
-C {lab_pin.sym} 820 1920 0 0 {name=p230 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1920 0 0 {name=MHL w=1u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 1220 1950 0 0 {name=p231 lab=tapl}
-C {lab_pin.sym} 1180 1920 0 0 {name=p232 lab=sign_n}
-C {lab_pin.sym} 1220 1890 0 0 {name=p233 lab=halfbus}
-C {lab_pin.sym} 1220 1920 0 0 {name=p234 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1920 0 0 {name=MHR w=1u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 1620 1950 0 0 {name=p235 lab=tapr}
-C {lab_pin.sym} 1580 1920 0 0 {name=p236 lab=sign}
-C {lab_pin.sym} 1620 1890 0 0 {name=p237 lab=halfbus}
-C {lab_pin.sym} 1620 1920 0 0 {name=p238 lab=vdd}
+T {islet_trim, binary-weighted trim sinks} 0 -860 0 0 0.6 0.6 {}
+T {Each unit sink is an instance of its own, so that it draws its own mismatch. Bits 0 to 3 feed the tap bus
+with 1, 2, 4 and 8 units and bits 4 to 6 the drain bus with 1, 2 and 4 units, for weights of 1 to 64 LSB.} 400 -740 0 0 0.25 0.25 {}
+T {bit 0, 1 unit to the taps} 380 -600 0 0 0.25 0.25 {}
+T {bit 1, 2 units to the taps} 820 -600 0 0 0.25 0.25 {}
+T {bit 2, 4 units to the taps} 1260 -600 0 0 0.25 0.25 {}
+T {bit 3, 8 units to the taps} 1700 -600 0 0 0.25 0.25 {}
+T {bit 4, 1 unit to the drains} 2140 -600 0 0 0.25 0.25 {}
+T {bit 5, 2 units to the drains} 2580 -600 0 0 0.25 0.25 {}
+T {bit 6, 4 units to the drains} 3020 -600 0 0 0.25 0.25 {}
+T {half unit, on in the search,
+opposite the trim} 3460 -620 0 0 0.25 0.25 {}
+T {sign steering, sign high
+sinks from the right side} 3880 -620 0 0 0.25 0.25 {}
+T {on with 3 V of gate
+drive, 3 kohm at most} 280 -455 0 0 0.2 0.2 {}
+T {cascode, holds the unit Vds
+fixed whichever way it is
+steered} 500 -125 0 0 0.2 0.2 {}
+T {72 um2 at gm/Id near 5
+for 0.3 % sigma, 0.43 uA} 500 80 0 0 0.2 0.2 {}
+T {half unit, 10 % is enough} 3580 80 0 0 0.2 0.2 {}
+T {carries up to 7 units} 4460 -170 0 0 0.2 0.2 {}
+T {carries up to 15 units} 4860 -170 0 0 0.2 0.2 {}
+N 200 240 3510 240 {lab=vss}
+N 420 -520 4920 -520 {lab=tapbus}
+N 2180 -470 4520 -470 {lab=drainbus}
+N 3500 -420 4120 -420 {lab=halfbus}
+N 420 -330 420 -520 {lab=tapbus}
+N 420 -300 430 -300 {lab=vdd}
+N 430 -300 430 -245 {lab=vdd}
+N 420 -270 420 -130 {lab=s0}
+N 420 -220 620 -220 {lab=s0}
+N 620 -270 620 -220 {lab=s0}
+N 620 -300 630 -300 {lab=vdd}
+N 630 -300 630 -245 {lab=vdd}
+N 620 -330 620 -380 {lab=vdd}
+N 420 -100 430 -100 {lab=vss}
+N 430 -100 430 240 {lab=vss}
+N 420 -70 420 70 {lab=c0}
+N 420 100 430 100 {lab=vss}
+N 420 130 420 240 {lab=vss}
+N 860 -330 860 -520 {lab=tapbus}
+N 860 -300 870 -300 {lab=vdd}
+N 870 -300 870 -245 {lab=vdd}
+N 860 -270 860 -130 {lab=s1}
+N 860 -220 1060 -220 {lab=s1}
+N 1060 -270 1060 -220 {lab=s1}
+N 1060 -300 1070 -300 {lab=vdd}
+N 1070 -300 1070 -245 {lab=vdd}
+N 1060 -330 1060 -380 {lab=vdd}
+N 860 -100 870 -100 {lab=vss}
+N 870 -100 870 240 {lab=vss}
+N 860 -70 860 70 {lab=c1}
+N 860 100 870 100 {lab=vss}
+N 860 130 860 240 {lab=vss}
+N 1300 -330 1300 -520 {lab=tapbus}
+N 1300 -300 1310 -300 {lab=vdd}
+N 1310 -300 1310 -245 {lab=vdd}
+N 1300 -270 1300 -130 {lab=s2}
+N 1300 -220 1500 -220 {lab=s2}
+N 1500 -270 1500 -220 {lab=s2}
+N 1500 -300 1510 -300 {lab=vdd}
+N 1510 -300 1510 -245 {lab=vdd}
+N 1500 -330 1500 -380 {lab=vdd}
+N 1300 -100 1310 -100 {lab=vss}
+N 1310 -100 1310 240 {lab=vss}
+N 1300 -70 1300 70 {lab=c2}
+N 1300 100 1310 100 {lab=vss}
+N 1300 130 1300 240 {lab=vss}
+N 1740 -330 1740 -520 {lab=tapbus}
+N 1740 -300 1750 -300 {lab=vdd}
+N 1750 -300 1750 -245 {lab=vdd}
+N 1740 -270 1740 -130 {lab=s3}
+N 1740 -220 1940 -220 {lab=s3}
+N 1940 -270 1940 -220 {lab=s3}
+N 1940 -300 1950 -300 {lab=vdd}
+N 1950 -300 1950 -245 {lab=vdd}
+N 1940 -330 1940 -380 {lab=vdd}
+N 1740 -100 1750 -100 {lab=vss}
+N 1750 -100 1750 240 {lab=vss}
+N 1740 -70 1740 70 {lab=c3}
+N 1740 100 1750 100 {lab=vss}
+N 1740 130 1740 240 {lab=vss}
+N 2180 -330 2180 -470 {lab=drainbus}
+N 2180 -300 2190 -300 {lab=vdd}
+N 2190 -300 2190 -245 {lab=vdd}
+N 2180 -270 2180 -130 {lab=s4}
+N 2180 -220 2380 -220 {lab=s4}
+N 2380 -270 2380 -220 {lab=s4}
+N 2380 -300 2390 -300 {lab=vdd}
+N 2390 -300 2390 -245 {lab=vdd}
+N 2380 -330 2380 -380 {lab=vdd}
+N 2180 -100 2190 -100 {lab=vss}
+N 2190 -100 2190 240 {lab=vss}
+N 2180 -70 2180 70 {lab=c4}
+N 2180 100 2190 100 {lab=vss}
+N 2180 130 2180 240 {lab=vss}
+N 2620 -330 2620 -470 {lab=drainbus}
+N 2620 -300 2630 -300 {lab=vdd}
+N 2630 -300 2630 -245 {lab=vdd}
+N 2620 -270 2620 -130 {lab=s5}
+N 2620 -220 2820 -220 {lab=s5}
+N 2820 -270 2820 -220 {lab=s5}
+N 2820 -300 2830 -300 {lab=vdd}
+N 2830 -300 2830 -245 {lab=vdd}
+N 2820 -330 2820 -380 {lab=vdd}
+N 2620 -100 2630 -100 {lab=vss}
+N 2630 -100 2630 240 {lab=vss}
+N 2620 -70 2620 70 {lab=c5}
+N 2620 100 2630 100 {lab=vss}
+N 2620 130 2620 240 {lab=vss}
+N 3060 -330 3060 -470 {lab=drainbus}
+N 3060 -300 3070 -300 {lab=vdd}
+N 3070 -300 3070 -245 {lab=vdd}
+N 3060 -270 3060 -130 {lab=s6}
+N 3060 -220 3260 -220 {lab=s6}
+N 3260 -270 3260 -220 {lab=s6}
+N 3260 -300 3270 -300 {lab=vdd}
+N 3270 -300 3270 -245 {lab=vdd}
+N 3260 -330 3260 -380 {lab=vdd}
+N 3060 -100 3070 -100 {lab=vss}
+N 3070 -100 3070 240 {lab=vss}
+N 3060 -70 3060 70 {lab=c6}
+N 3060 100 3070 100 {lab=vss}
+N 3060 130 3060 240 {lab=vss}
+N 3500 -330 3500 -420 {lab=halfbus}
+N 3500 -300 3510 -300 {lab=vdd}
+N 3510 -300 3510 -245 {lab=vdd}
+N 3500 -270 3500 -130 {lab=sh}
+N 3500 -220 3700 -220 {lab=sh}
+N 3700 -270 3700 -220 {lab=sh}
+N 3700 -300 3710 -300 {lab=vdd}
+N 3710 -300 3710 -245 {lab=vdd}
+N 3700 -330 3700 -380 {lab=vdd}
+N 3500 -100 3510 -100 {lab=vss}
+N 3510 -100 3510 240 {lab=vss}
+N 3500 -70 3500 70 {lab=ch}
+N 3500 100 3510 100 {lab=vss}
+N 3500 130 3500 240 {lab=vss}
+N 3920 -330 3920 -420 {lab=halfbus}
+N 3920 -300 3930 -300 {lab=vdd}
+N 3930 -300 3930 -245 {lab=vdd}
+N 3920 -270 3920 -200 {lab=tapl}
+N 4120 -330 4120 -420 {lab=halfbus}
+N 4120 -300 4130 -300 {lab=vdd}
+N 4130 -300 4130 -245 {lab=vdd}
+N 4120 -270 4120 -200 {lab=tapr}
+N 4320 -330 4320 -470 {lab=drainbus}
+N 4320 -300 4330 -300 {lab=vdd}
+N 4330 -300 4330 -245 {lab=vdd}
+N 4320 -270 4320 -200 {lab=dl}
+N 4520 -330 4520 -470 {lab=drainbus}
+N 4520 -300 4530 -300 {lab=vdd}
+N 4530 -300 4530 -245 {lab=vdd}
+N 4520 -270 4520 -200 {lab=dr}
+N 4720 -330 4720 -520 {lab=tapbus}
+N 4720 -300 4730 -300 {lab=vdd}
+N 4730 -300 4730 -245 {lab=vdd}
+N 4720 -270 4720 -200 {lab=tapl}
+N 4920 -330 4920 -520 {lab=tapbus}
+N 4920 -300 4930 -300 {lab=vdd}
+N 4930 -300 4930 -245 {lab=vdd}
+N 4920 -270 4920 -200 {lab=tapr}
+C {ipin.sym} 0 -640 0 0 {name=p1 lab=sign}
+C {ipin.sym} 0 -600 0 0 {name=p2 lab=sign_n}
+C {ipin.sym} 0 -560 0 0 {name=p3 lab=b0}
+C {ipin.sym} 0 -520 0 0 {name=p4 lab=b0_n}
+C {ipin.sym} 0 -480 0 0 {name=p5 lab=b1}
+C {ipin.sym} 0 -440 0 0 {name=p6 lab=b1_n}
+C {ipin.sym} 0 -400 0 0 {name=p7 lab=b2}
+C {ipin.sym} 0 -360 0 0 {name=p8 lab=b2_n}
+C {ipin.sym} 0 -320 0 0 {name=p9 lab=b3}
+C {ipin.sym} 0 -280 0 0 {name=p10 lab=b3_n}
+C {ipin.sym} 0 -240 0 0 {name=p11 lab=b4}
+C {ipin.sym} 0 -200 0 0 {name=p12 lab=b4_n}
+C {ipin.sym} 0 -160 0 0 {name=p13 lab=b5}
+C {ipin.sym} 0 -120 0 0 {name=p14 lab=b5_n}
+C {ipin.sym} 0 -80 0 0 {name=p15 lab=b6}
+C {ipin.sym} 0 -40 0 0 {name=p16 lab=b6_n}
+C {ipin.sym} 0 0 0 0 {name=p17 lab=half}
+C {ipin.sym} 0 40 0 0 {name=p18 lab=half_n}
+C {ipin.sym} 0 80 0 0 {name=p19 lab=vbn}
+C {ipin.sym} 0 120 0 0 {name=p20 lab=vcasn}
+C {iopin.sym} 4720 -200 0 0 {name=p21 lab=tapl}
+C {iopin.sym} 4920 -200 0 0 {name=p22 lab=tapr}
+C {iopin.sym} 4320 -200 0 0 {name=p23 lab=dl}
+C {iopin.sym} 4520 -200 0 0 {name=p24 lab=dr}
+C {iopin.sym} 0 200 0 1 {name=p25 lab=vdd}
+C {iopin.sym} 200 240 0 1 {name=p26 lab=vss}
+C {lab_wire.sym} 600 -520 0 0 {name=l1 lab=tapbus}
+C {lab_wire.sym} 2420 -470 0 0 {name=l2 lab=drainbus}
+C {lab_wire.sym} 3800 -420 0 0 {name=l3 lab=halfbus}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 100 0 0 {name=MU0_1 w=2u l=36u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 380 100 0 0 {name=l4 lab=vbn}
+C {lab_wire.sym} 420 0 1 0 {name=l5 lab=c0}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -100 0 0 {name=MC0 w=2u l=1u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 380 -100 0 0 {name=l6 lab=vcasn}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -300 2 1 {name=MON0 w=1u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 380 -300 0 0 {name=l7 lab=b0_n}
+C {lab_pin.sym} 430 -245 0 1 {name=l8 lab=vdd}
+C {lab_wire.sym} 520 -220 0 0 {name=l9 lab=s0}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -300 2 1 {name=MOFF0 w=1u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 580 -300 0 0 {name=l10 lab=b0}
+C {lab_pin.sym} 630 -245 0 1 {name=l11 lab=vdd}
+C {lab_pin.sym} 620 -380 0 1 {name=l12 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 100 0 0 {name=MU1_[1:2] w=2u l=36u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 820 100 0 0 {name=l13 lab=vbn}
+C {lab_wire.sym} 860 0 1 0 {name=l14 lab=c1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 -100 0 0 {name=MC1 w=4u l=1u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 820 -100 0 0 {name=l15 lab=vcasn}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 -300 2 1 {name=MON1 w=1u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 820 -300 0 0 {name=l16 lab=b1_n}
+C {lab_pin.sym} 870 -245 0 1 {name=l17 lab=vdd}
+C {lab_wire.sym} 960 -220 0 0 {name=l18 lab=s1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 -300 2 1 {name=MOFF1 w=1u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 1020 -300 0 0 {name=l19 lab=b1}
+C {lab_pin.sym} 1070 -245 0 1 {name=l20 lab=vdd}
+C {lab_pin.sym} 1060 -380 0 1 {name=l21 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1280 100 0 0 {name=MU2_[1:4] w=2u l=36u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 1260 100 0 0 {name=l22 lab=vbn}
+C {lab_wire.sym} 1300 0 1 0 {name=l23 lab=c2}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1280 -100 0 0 {name=MC2 w=8u l=1u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 1260 -100 0 0 {name=l24 lab=vcasn}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1280 -300 2 1 {name=MON2 w=1u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 1260 -300 0 0 {name=l25 lab=b2_n}
+C {lab_pin.sym} 1310 -245 0 1 {name=l26 lab=vdd}
+C {lab_wire.sym} 1400 -220 0 0 {name=l27 lab=s2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1480 -300 2 1 {name=MOFF2 w=1u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 1460 -300 0 0 {name=l28 lab=b2}
+C {lab_pin.sym} 1510 -245 0 1 {name=l29 lab=vdd}
+C {lab_pin.sym} 1500 -380 0 1 {name=l30 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1720 100 0 0 {name=MU3_[1:8] w=2u l=36u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 1700 100 0 0 {name=l31 lab=vbn}
+C {lab_wire.sym} 1740 0 1 0 {name=l32 lab=c3}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1720 -100 0 0 {name=MC3 w=16u l=1u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 1700 -100 0 0 {name=l33 lab=vcasn}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1720 -300 2 1 {name=MON3 w=1u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 1700 -300 0 0 {name=l34 lab=b3_n}
+C {lab_pin.sym} 1750 -245 0 1 {name=l35 lab=vdd}
+C {lab_wire.sym} 1840 -220 0 0 {name=l36 lab=s3}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1920 -300 2 1 {name=MOFF3 w=1u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 1900 -300 0 0 {name=l37 lab=b3}
+C {lab_pin.sym} 1950 -245 0 1 {name=l38 lab=vdd}
+C {lab_pin.sym} 1940 -380 0 1 {name=l39 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2160 100 0 0 {name=MU4_1 w=2u l=36u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 2140 100 0 0 {name=l40 lab=vbn}
+C {lab_wire.sym} 2180 0 1 0 {name=l41 lab=c4}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2160 -100 0 0 {name=MC4 w=2u l=1u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 2140 -100 0 0 {name=l42 lab=vcasn}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2160 -300 2 1 {name=MON4 w=1u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 2140 -300 0 0 {name=l43 lab=b4_n}
+C {lab_pin.sym} 2190 -245 0 1 {name=l44 lab=vdd}
+C {lab_wire.sym} 2280 -220 0 0 {name=l45 lab=s4}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2360 -300 2 1 {name=MOFF4 w=1u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 2340 -300 0 0 {name=l46 lab=b4}
+C {lab_pin.sym} 2390 -245 0 1 {name=l47 lab=vdd}
+C {lab_pin.sym} 2380 -380 0 1 {name=l48 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 100 0 0 {name=MU5_[1:2] w=2u l=36u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 2580 100 0 0 {name=l49 lab=vbn}
+C {lab_wire.sym} 2620 0 1 0 {name=l50 lab=c5}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 -100 0 0 {name=MC5 w=4u l=1u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 2580 -100 0 0 {name=l51 lab=vcasn}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2600 -300 2 1 {name=MON5 w=1u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 2580 -300 0 0 {name=l52 lab=b5_n}
+C {lab_pin.sym} 2630 -245 0 1 {name=l53 lab=vdd}
+C {lab_wire.sym} 2720 -220 0 0 {name=l54 lab=s5}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 -300 2 1 {name=MOFF5 w=1u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 2780 -300 0 0 {name=l55 lab=b5}
+C {lab_pin.sym} 2830 -245 0 1 {name=l56 lab=vdd}
+C {lab_pin.sym} 2820 -380 0 1 {name=l57 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3040 100 0 0 {name=MU6_[1:4] w=2u l=36u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 3020 100 0 0 {name=l58 lab=vbn}
+C {lab_wire.sym} 3060 0 1 0 {name=l59 lab=c6}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3040 -100 0 0 {name=MC6 w=8u l=1u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 3020 -100 0 0 {name=l60 lab=vcasn}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3040 -300 2 1 {name=MON6 w=1u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 3020 -300 0 0 {name=l61 lab=b6_n}
+C {lab_pin.sym} 3070 -245 0 1 {name=l62 lab=vdd}
+C {lab_wire.sym} 3160 -220 0 0 {name=l63 lab=s6}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3240 -300 2 1 {name=MOFF6 w=1u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 3220 -300 0 0 {name=l64 lab=b6}
+C {lab_pin.sym} 3270 -245 0 1 {name=l65 lab=vdd}
+C {lab_pin.sym} 3260 -380 0 1 {name=l66 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4900 -300 0 0 {name=MTR w=2u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 4880 -300 0 0 {name=l67 lab=sign_n}
+C {lab_pin.sym} 4930 -245 0 1 {name=l68 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4700 -300 0 0 {name=MTL w=2u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 4680 -300 0 0 {name=l69 lab=sign}
+C {lab_pin.sym} 4730 -245 0 1 {name=l70 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4500 -300 0 0 {name=MDR w=2u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 4480 -300 0 0 {name=l71 lab=sign_n}
+C {lab_pin.sym} 4530 -245 0 1 {name=l72 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4300 -300 0 0 {name=MDL w=2u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 4280 -300 0 0 {name=l73 lab=sign}
+C {lab_pin.sym} 4330 -245 0 1 {name=l74 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3480 100 0 0 {name=MUH w=1u l=36u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 3460 100 0 0 {name=l75 lab=vbn}
+C {lab_wire.sym} 3500 0 1 0 {name=l76 lab=ch}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3480 -100 0 0 {name=MCH w=1u l=1u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 3460 -100 0 0 {name=l77 lab=vcasn}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3480 -300 2 1 {name=MHON w=1u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 3460 -300 0 0 {name=l78 lab=half_n}
+C {lab_pin.sym} 3510 -245 0 1 {name=l79 lab=vdd}
+C {lab_wire.sym} 3600 -220 0 0 {name=l80 lab=sh}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3680 -300 2 1 {name=MHOFF w=1u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 3660 -300 0 0 {name=l81 lab=half}
+C {lab_pin.sym} 3710 -245 0 1 {name=l82 lab=vdd}
+C {lab_pin.sym} 3700 -380 0 1 {name=l83 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3900 -300 0 0 {name=MHL w=1u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 3880 -300 0 0 {name=l84 lab=sign_n}
+C {lab_pin.sym} 3930 -245 0 1 {name=l85 lab=vdd}
+C {lab_pin.sym} 3920 -200 0 1 {name=l86 lab=tapl}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4100 -300 0 0 {name=MHR w=1u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 4080 -300 0 0 {name=l87 lab=sign}
+C {lab_pin.sym} 4130 -245 0 1 {name=l88 lab=vdd}
+C {lab_pin.sym} 4120 -200 0 1 {name=l89 lab=tapr}
