@@ -83,8 +83,7 @@ N -400 -600 5830 -600 {lab=vdd}
 N -400 900 6530 900 {lab=vss}
 N 6000 -600 6530 -600 {lab=vdd_logic}
 N -20 -530 -20 -600 {lab=vdd}
-N -20 -500 -25 -500 {lab=vdd}
-N -25 -500 -25 -600 {lab=vdd}
+N -20 -500 -20 -530 {lab=vdd}
 N 320 -530 320 -600 {lab=vdd}
 N 320 -500 330 -500 {lab=vdd}
 N 330 -500 330 -600 {lab=vdd}
@@ -94,8 +93,7 @@ N 200 -440 320 -440 {lab=core_p}
 N -20 -470 -20 270 {lab=core_n}
 N 320 -470 320 270 {lab=core_p}
 N -20 330 -20 900 {lab=vss}
-N -20 300 -25 300 {lab=vss}
-N -25 300 -25 900 {lab=vss}
+N -20 300 -20 330 {lab=vss}
 N 20 300 280 300 {lab=core_n}
 N 100 300 100 240 {lab=core_n}
 N 100 240 -20 240 {lab=core_n}

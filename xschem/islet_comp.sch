@@ -4,243 +4,308 @@ K {}
 V {}
 S {}
 E {}
-T {islet_comp, typed out by scripts/schematic.tcl from xschem/src/islet_comp.tcl} -400 -200 0 0 0.4 0.4 {}
-C {ipin.sym} -400 0 0 0 {name=p1 lab=inp}
-C {ipin.sym} -400 40 0 0 {name=p2 lab=inn}
-C {ipin.sym} -400 80 0 0 {name=p3 lab=strobe}
-C {ipin.sym} -400 120 0 0 {name=p4 lab=strobe_n}
-C {ipin.sym} -400 160 0 0 {name=p5 lab=cal}
-C {ipin.sym} -400 200 0 0 {name=p6 lab=cal_n}
-C {ipin.sym} -400 240 0 0 {name=p7 lab=vbp}
-C {opin.sym} -400 280 0 0 {name=p8 lab=cmp}
-C {iopin.sym} -400 320 0 0 {name=p9 lab=vdd}
-C {iopin.sym} -400 360 0 0 {name=p10 lab=vdd_logic}
-C {iopin.sym} -400 400 0 0 {name=p11 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MBS w=1u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 20 30 0 0 {name=p12 lab=gp}
-C {lab_pin.sym} -20 0 0 0 {name=p13 lab=cal_n}
-C {lab_pin.sym} 20 -30 0 0 {name=p14 lab=vbp}
-C {lab_pin.sym} 20 0 0 0 {name=p15 lab=vdd}
-T {passes vbp during cal} -60 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=MBU w=0.5u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 420 30 0 0 {name=p16 lab=gp}
-C {lab_pin.sym} 380 0 0 0 {name=p17 lab=cal}
-C {lab_pin.sym} 420 -30 0 0 {name=p18 lab=vdd}
-C {lab_pin.sym} 420 0 0 0 {name=p19 lab=vdd}
-T {turns the tail off outside cal, whatever vbp does} 340 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=MT w=8u l=4u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 820 30 0 0 {name=p20 lab=tail}
-C {lab_pin.sym} 780 0 0 0 {name=p21 lab=gp}
-C {lab_pin.sym} 820 -30 0 0 {name=p22 lab=vdd}
-C {lab_pin.sym} 820 0 0 0 {name=p23 lab=vdd}
-T {4 uA, 0.8 of the 10u/4u bias reference} 740 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=M1 w=10u l=1u ng=2 model=sg13_hv_pmos spiceprefix=X m=1}
-C {lab_pin.sym} 1220 30 0 0 {name=p24 lab=pa}
-C {lab_pin.sym} 1180 0 0 0 {name=p25 lab=inp}
-C {lab_pin.sym} 1220 -30 0 0 {name=p26 lab=tail}
-C {lab_pin.sym} 1220 0 0 0 {name=p27 lab=tail}
-T {10 um2 for offset, about 25 fF at the input} 1140 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 0 0 0 {name=M2 w=10u l=1u ng=2 model=sg13_hv_pmos spiceprefix=X m=1}
-C {lab_pin.sym} 1620 30 0 0 {name=p28 lab=pb}
-C {lab_pin.sym} 1580 0 0 0 {name=p29 lab=inn}
-C {lab_pin.sym} 1620 -30 0 0 {name=p30 lab=tail}
-C {lab_pin.sym} 1620 0 0 0 {name=p31 lab=tail}
-T {matched to M1} 1540 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 0 0 0 {name=M3 w=2u l=8u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 2020 -30 0 0 {name=p32 lab=pa}
-C {lab_pin.sym} 1980 0 0 0 {name=p33 lab=pa}
-C {lab_pin.sym} 2020 30 0 0 {name=p34 lab=vss}
-C {lab_pin.sym} 2020 0 0 0 {name=p35 lab=vss}
-T {long diode load, gain about 4 over M1} 1940 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 240 0 0 {name=M4 w=2u l=8u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 20 210 0 0 {name=p36 lab=pb}
-C {lab_pin.sym} -20 240 0 0 {name=p37 lab=pb}
-C {lab_pin.sym} 20 270 0 0 {name=p38 lab=vss}
-C {lab_pin.sym} 20 240 0 0 {name=p39 lab=vss}
-T {matched to M3} -60 285 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 240 0 0 {name=M5 w=0.5u l=0.45u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 420 210 0 0 {name=p40 lab=pa}
-C {lab_pin.sym} 380 240 0 0 {name=p41 lab=cal_n}
-C {lab_pin.sym} 420 270 0 0 {name=p42 lab=vss}
-C {lab_pin.sym} 420 240 0 0 {name=p43 lab=vss}
-T {holds pa at vss outside cal} 340 285 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 240 0 0 {name=M6 w=0.5u l=0.45u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 820 210 0 0 {name=p44 lab=pb}
-C {lab_pin.sym} 780 240 0 0 {name=p45 lab=cal_n}
-C {lab_pin.sym} 820 270 0 0 {name=p46 lab=vss}
-C {lab_pin.sym} 820 240 0 0 {name=p47 lab=vss}
-T {holds pb at vss outside cal} 740 285 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 240 0 0 {name=MST w=2u l=0.45u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 1220 210 0 0 {name=p48 lab=st}
-C {lab_pin.sym} 1180 240 0 0 {name=p49 lab=strobe}
-C {lab_pin.sym} 1220 270 0 0 {name=p50 lab=vss}
-C {lab_pin.sym} 1220 240 0 0 {name=p51 lab=vss}
-T {latch tail} 1140 285 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 240 0 0 {name=M7 w=2u l=4u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 1620 210 0 0 {name=p52 lab=x1}
-C {lab_pin.sym} 1580 240 0 0 {name=p53 lab=pa}
-C {lab_pin.sym} 1620 270 0 0 {name=p54 lab=st}
-C {lab_pin.sym} 1620 240 0 0 {name=p55 lab=vss}
-T {mirrors twice the M3 current} 1540 285 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 240 0 0 {name=M8 w=2u l=4u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 2020 210 0 0 {name=p56 lab=x2}
-C {lab_pin.sym} 1980 240 0 0 {name=p57 lab=pb}
-C {lab_pin.sym} 2020 270 0 0 {name=p58 lab=st}
-C {lab_pin.sym} 2020 240 0 0 {name=p59 lab=vss}
-T {matched to M7} 1940 285 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 480 0 0 {name=M9 w=1u l=0.45u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 20 450 0 0 {name=p60 lab=o1}
-C {lab_pin.sym} -20 480 0 0 {name=p61 lab=o2}
-C {lab_pin.sym} 20 510 0 0 {name=p62 lab=x1}
-C {lab_pin.sym} 20 480 0 0 {name=p63 lab=vss}
-T {cross-coupled} -60 525 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 480 0 0 {name=M10 w=1u l=0.45u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 420 450 0 0 {name=p64 lab=o2}
-C {lab_pin.sym} 380 480 0 0 {name=p65 lab=o1}
-C {lab_pin.sym} 420 510 0 0 {name=p66 lab=x2}
-C {lab_pin.sym} 420 480 0 0 {name=p67 lab=vss}
-T {cross-coupled} 340 525 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 480 0 0 {name=M11 w=1u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 820 510 0 0 {name=p68 lab=o1}
-C {lab_pin.sym} 780 480 0 0 {name=p69 lab=o2}
-C {lab_pin.sym} 820 450 0 0 {name=p70 lab=vdd}
-C {lab_pin.sym} 820 480 0 0 {name=p71 lab=vdd}
-T {cross-coupled} 740 525 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 480 0 0 {name=M12 w=1u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 1220 510 0 0 {name=p72 lab=o2}
-C {lab_pin.sym} 1180 480 0 0 {name=p73 lab=o1}
-C {lab_pin.sym} 1220 450 0 0 {name=p74 lab=vdd}
-C {lab_pin.sym} 1220 480 0 0 {name=p75 lab=vdd}
-T {cross-coupled} 1140 525 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 480 0 0 {name=M13 w=0.5u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 1620 510 0 0 {name=p76 lab=o1}
-C {lab_pin.sym} 1580 480 0 0 {name=p77 lab=strobe}
-C {lab_pin.sym} 1620 450 0 0 {name=p78 lab=vdd}
-C {lab_pin.sym} 1620 480 0 0 {name=p79 lab=vdd}
-T {reset} 1540 525 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 480 0 0 {name=M14 w=0.5u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 2020 510 0 0 {name=p80 lab=o2}
-C {lab_pin.sym} 1980 480 0 0 {name=p81 lab=strobe}
-C {lab_pin.sym} 2020 450 0 0 {name=p82 lab=vdd}
-C {lab_pin.sym} 2020 480 0 0 {name=p83 lab=vdd}
-T {reset} 1940 525 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 720 0 0 {name=M15 w=0.5u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 20 750 0 0 {name=p84 lab=x1}
-C {lab_pin.sym} -20 720 0 0 {name=p85 lab=strobe}
-C {lab_pin.sym} 20 690 0 0 {name=p86 lab=vdd}
-C {lab_pin.sym} 20 720 0 0 {name=p87 lab=vdd}
-T {reset} -60 765 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 720 0 0 {name=M16 w=0.5u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 420 750 0 0 {name=p88 lab=x2}
-C {lab_pin.sym} 380 720 0 0 {name=p89 lab=strobe}
-C {lab_pin.sym} 420 690 0 0 {name=p90 lab=vdd}
-C {lab_pin.sym} 420 720 0 0 {name=p91 lab=vdd}
-T {reset} 340 765 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 720 0 0 {name=M17 w=0.5u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 820 750 0 0 {name=p92 lab=sn}
-C {lab_pin.sym} 780 720 0 0 {name=p93 lab=o1}
-C {lab_pin.sym} 820 690 0 0 {name=p94 lab=vdd}
-C {lab_pin.sym} 820 720 0 0 {name=p95 lab=vdd}
-T {equal load on o1 and o2} 740 765 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 720 0 0 {name=M18 w=0.5u l=0.45u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 1220 690 0 0 {name=p96 lab=sn}
-C {lab_pin.sym} 1180 720 0 0 {name=p97 lab=o1}
-C {lab_pin.sym} 1220 750 0 0 {name=p98 lab=vss}
-C {lab_pin.sym} 1220 720 0 0 {name=p99 lab=vss}
-T {equal load on o1 and o2} 1140 765 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 720 0 0 {name=M19 w=0.5u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 1620 750 0 0 {name=p100 lab=sp}
-C {lab_pin.sym} 1580 720 0 0 {name=p101 lab=o2}
-C {lab_pin.sym} 1620 690 0 0 {name=p102 lab=vdd}
-C {lab_pin.sym} 1620 720 0 0 {name=p103 lab=vdd}
-T {equal load on o1 and o2} 1540 765 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 720 0 0 {name=M20 w=0.5u l=0.45u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 2020 690 0 0 {name=p104 lab=sp}
-C {lab_pin.sym} 1980 720 0 0 {name=p105 lab=o2}
-C {lab_pin.sym} 2020 750 0 0 {name=p106 lab=vss}
-C {lab_pin.sym} 2020 720 0 0 {name=p107 lab=vss}
-T {equal load on o1 and o2} 1940 765 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 960 0 0 {name=M21 w=1.5u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 20 990 0 0 {name=p108 lab=n1}
-C {lab_pin.sym} -20 960 0 0 {name=p109 lab=cal_n}
-C {lab_pin.sym} 20 930 0 0 {name=p110 lab=vdd}
-C {lab_pin.sym} 20 960 0 0 {name=p111 lab=vdd}
-T {three in series} -60 1005 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 960 0 0 {name=M22 w=1.5u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 420 990 0 0 {name=p112 lab=n2}
-C {lab_pin.sym} 380 960 0 0 {name=p113 lab=qb}
-C {lab_pin.sym} 420 930 0 0 {name=p114 lab=n1}
-C {lab_pin.sym} 420 960 0 0 {name=p115 lab=vdd}
-T {three in series} 340 1005 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 960 0 0 {name=M23 w=1.5u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 820 990 0 0 {name=p116 lab=q}
-C {lab_pin.sym} 780 960 0 0 {name=p117 lab=sn}
-C {lab_pin.sym} 820 930 0 0 {name=p118 lab=n2}
-C {lab_pin.sym} 820 960 0 0 {name=p119 lab=vdd}
-T {three in series} 740 1005 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 960 0 0 {name=M24 w=0.5u l=0.45u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 1220 930 0 0 {name=p120 lab=q}
-C {lab_pin.sym} 1180 960 0 0 {name=p121 lab=sn}
-C {lab_pin.sym} 1220 990 0 0 {name=p122 lab=vss}
-C {lab_pin.sym} 1220 960 0 0 {name=p123 lab=vss}
-T {minimum} 1140 1005 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 960 0 0 {name=M25 w=0.5u l=0.45u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 1620 930 0 0 {name=p124 lab=q}
-C {lab_pin.sym} 1580 960 0 0 {name=p125 lab=qb}
-C {lab_pin.sym} 1620 990 0 0 {name=p126 lab=vss}
-C {lab_pin.sym} 1620 960 0 0 {name=p127 lab=vss}
-T {minimum} 1540 1005 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 960 0 0 {name=M26 w=0.5u l=0.45u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 2020 930 0 0 {name=p128 lab=q}
-C {lab_pin.sym} 1980 960 0 0 {name=p129 lab=cal_n}
-C {lab_pin.sym} 2020 990 0 0 {name=p130 lab=vss}
-C {lab_pin.sym} 2020 960 0 0 {name=p131 lab=vss}
-T {minimum} 1940 1005 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=M27 w=1u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 20 1230 0 0 {name=p132 lab=n3}
-C {lab_pin.sym} -20 1200 0 0 {name=p133 lab=q}
-C {lab_pin.sym} 20 1170 0 0 {name=p134 lab=vdd}
-C {lab_pin.sym} 20 1200 0 0 {name=p135 lab=vdd}
-T {two in series} -60 1245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 1200 0 0 {name=M28 w=1u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 420 1230 0 0 {name=p136 lab=qb}
-C {lab_pin.sym} 380 1200 0 0 {name=p137 lab=sp}
-C {lab_pin.sym} 420 1170 0 0 {name=p138 lab=n3}
-C {lab_pin.sym} 420 1200 0 0 {name=p139 lab=vdd}
-T {two in series} 340 1245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 1200 0 0 {name=M29 w=0.5u l=0.45u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 820 1170 0 0 {name=p140 lab=qb}
-C {lab_pin.sym} 780 1200 0 0 {name=p141 lab=sp}
-C {lab_pin.sym} 820 1230 0 0 {name=p142 lab=vss}
-C {lab_pin.sym} 820 1200 0 0 {name=p143 lab=vss}
-T {minimum} 740 1245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1200 0 0 {name=M30 w=0.5u l=0.45u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 1220 1170 0 0 {name=p144 lab=qb}
-C {lab_pin.sym} 1180 1200 0 0 {name=p145 lab=q}
-C {lab_pin.sym} 1220 1230 0 0 {name=p146 lab=vss}
-C {lab_pin.sym} 1220 1200 0 0 {name=p147 lab=vss}
-T {minimum} 1140 1245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1200 0 0 {name=M31 w=2u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 1620 1230 0 0 {name=p148 lab=ql}
-C {lab_pin.sym} 1580 1200 0 0 {name=p149 lab=q}
-C {lab_pin.sym} 1620 1170 0 0 {name=p150 lab=vdd_logic}
-C {lab_pin.sym} 1620 1200 0 0 {name=p151 lab=vdd_logic}
-T {off while q is at vdd} 1540 1245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1200 0 0 {name=M32 w=0.5u l=0.45u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 2020 1170 0 0 {name=p152 lab=ql}
-C {lab_pin.sym} 1980 1200 0 0 {name=p153 lab=q}
-C {lab_pin.sym} 2020 1230 0 0 {name=p154 lab=vss}
-C {lab_pin.sym} 2020 1200 0 0 {name=p155 lab=vss}
-T {minimum} 1940 1245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1440 0 0 {name=M33 w=2u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 20 1470 0 0 {name=p156 lab=cmp}
-C {lab_pin.sym} -20 1440 0 0 {name=p157 lab=ql}
-C {lab_pin.sym} 20 1410 0 0 {name=p158 lab=vdd_logic}
-C {lab_pin.sym} 20 1440 0 0 {name=p159 lab=vdd_logic}
-T {thick oxide, thin-oxide leakage is nA at ff_hot} -60 1485 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 1440 0 0 {name=M34 w=1u l=0.45u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 420 1410 0 0 {name=p160 lab=cmp}
-C {lab_pin.sym} 380 1440 0 0 {name=p161 lab=ql}
-C {lab_pin.sym} 420 1470 0 0 {name=p162 lab=vss}
-C {lab_pin.sym} 420 1440 0 0 {name=p163 lab=vss}
-T {thick oxide, thin-oxide leakage is nA at ff_hot} 340 1485 0 0 0.2 0.2 {}
+T {islet_comp, calibration comparator} -300 -860 0 0 0.6 0.6 {}
+T {bias switch and preamplifier} 0 -720 0 0 0.35 0.35 {}
+T {regenerative latch} 1100 -720 0 0 0.35 0.35 {}
+T {output buffers} 2650 -720 0 0 0.35 0.35 {}
+T {set-reset latch, q cleared while cal is low} 3200 -720 0 0 0.35 0.35 {}
+T {down-shifter to vdd_logic} 4300 -720 0 0 0.35 0.35 {}
+T {passes vbp during cal} 40 -200 0 0 0.2 0.2 {}
+T {turns the tail off outside
+cal, whatever vbp does} 240 -455 0 0 0.2 0.2 {}
+T {4 uA, 0.8 of the
+10u/4u bias reference} 605 -520 0 0 0.2 0.2 {}
+T {10 um2 for offset, about
+25 fF at the input} 440 -200 0 0 0.2 0.2 {}
+T {matched to M1} 705 -260 0 0 0.2 0.2 {}
+T {holds pa at vss
+outside cal} 240 345 0 0 0.2 0.2 {}
+T {long diode load, gain
+about 4 over M1} 440 345 0 0 0.2 0.2 {}
+T {matched to M3} 670 340 0 0 0.2 0.2 {}
+T {holds pb at vss
+outside cal} 840 345 0 0 0.2 0.2 {}
+T {M13 to M16 reset the
+latch while strobe is low} 1150 -400 0 0 0.2 0.2 {}
+T {M9 to M12
+cross-coupled} 1700 -40 0 0 0.2 0.2 {}
+T {mirrors twice
+the M3 current} 1400 130 0 0 0.2 0.2 {}
+T {matched to M7} 2100 140 0 0 0.2 0.2 {}
+T {latch tail} 1900 440 0 0 0.2 0.2 {}
+T {M17 to M20 put equal
+loads on o1 and o2} 2760 -150 0 0 0.2 0.2 {}
+T {three in series} 3360 -360 0 0 0.2 0.2 {}
+T {M24 to M26 minimum} 3290 510 0 0 0.2 0.2 {}
+T {two in series} 4060 -360 0 0 0.2 0.2 {}
+T {M29 and M30 minimum} 3990 510 0 0 0.2 0.2 {}
+T {off while q is at vdd} 4500 -520 0 0 0.2 0.2 {}
+T {minimum} 4500 440 0 0 0.2 0.2 {}
+T {thick oxide, thin-oxide
+leakage is nA at ff_hot} 4800 -520 0 0 0.2 0.2 {}
+T {thick oxide, thin-oxide
+leakage is nA at ff_hot} 4800 440 0 0 0.2 0.2 {}
+N -200 -600 3980 -600 {lab=vdd}
+N -200 600 4730 600 {lab=vss}
+N 4300 -600 4730 -600 {lab=vdd_logic}
+N 20 -330 20 -380 {lab=vbp}
+N 20 -270 20 -220 {lab=gp}
+N 20 -220 220 -220 {lab=gp}
+N 20 -300 30 -300 {lab=vdd}
+N 30 -300 30 -245 {lab=vdd}
+N 220 -530 220 -600 {lab=vdd}
+N 220 -470 220 -220 {lab=gp}
+N 220 -500 230 -500 {lab=vdd}
+N 230 -500 230 -600 {lab=vdd}
+N 220 -400 440 -400 {lab=gp}
+N 440 -400 440 -500 {lab=gp}
+N 440 -500 480 -500 {lab=gp}
+N 520 -530 520 -600 {lab=vdd}
+N 520 -500 530 -500 {lab=vdd}
+N 530 -500 530 -600 {lab=vdd}
+N 520 -470 520 -330 {lab=tail}
+N 420 -330 620 -330 {lab=tail}
+N 420 -280 420 -330 {lab=tail}
+N 420 -250 420 -280 {lab=tail}
+N 420 -220 420 270 {lab=pa}
+N 620 -280 620 -330 {lab=tail}
+N 620 -250 620 -280 {lab=tail}
+N 620 -220 620 270 {lab=pb}
+N 420 330 420 600 {lab=vss}
+N 420 300 430 300 {lab=vss}
+N 430 300 430 600 {lab=vss}
+N 380 300 380 220 {lab=pa}
+N 380 220 420 220 {lab=pa}
+N 620 330 620 600 {lab=vss}
+N 620 300 620 330 {lab=vss}
+N 660 300 660 220 {lab=pb}
+N 660 220 620 220 {lab=pb}
+N 220 270 220 150 {lab=pa}
+N 220 150 420 150 {lab=pa}
+N 220 330 220 600 {lab=vss}
+N 220 300 230 300 {lab=vss}
+N 230 300 230 600 {lab=vss}
+N 820 270 820 150 {lab=pb}
+N 820 150 620 150 {lab=pb}
+N 820 330 820 600 {lab=vss}
+N 820 300 830 300 {lab=vss}
+N 830 300 830 600 {lab=vss}
+N 1120 -530 1120 -600 {lab=vdd}
+N 1120 -500 1130 -500 {lab=vdd}
+N 1130 -500 1130 -600 {lab=vdd}
+N 1120 -470 1120 30 {lab=x1}
+N 1120 30 1580 30 {lab=x1}
+N 1370 -530 1370 -600 {lab=vdd}
+N 1370 -500 1380 -500 {lab=vdd}
+N 1380 -500 1380 -600 {lab=vdd}
+N 1370 -470 1370 -200 {lab=o1}
+N 1370 -200 1580 -200 {lab=o1}
+N 1580 -530 1580 -600 {lab=vdd}
+N 1580 -500 1580 -530 {lab=vdd}
+N 1580 -470 1580 -130 {lab=o1}
+N 1580 -70 1580 120 {lab=x1}
+N 1580 -100 1575 -100 {lab=vss}
+N 1575 -100 1575 -45 {lab=vss}
+N 1580 180 1580 300 {lab=st}
+N 1580 150 1575 150 {lab=vss}
+N 1575 150 1575 205 {lab=vss}
+N 2020 -530 2020 -600 {lab=vdd}
+N 2020 -500 2030 -500 {lab=vdd}
+N 2030 -500 2030 -600 {lab=vdd}
+N 2020 -470 2020 -130 {lab=o2}
+N 2020 -70 2020 120 {lab=x2}
+N 2020 -100 2030 -100 {lab=vss}
+N 2030 -100 2030 -45 {lab=vss}
+N 2020 180 2020 300 {lab=st}
+N 2020 150 2030 150 {lab=vss}
+N 2030 150 2030 205 {lab=vss}
+N 2230 -530 2230 -600 {lab=vdd}
+N 2230 -500 2230 -530 {lab=vdd}
+N 2230 -470 2230 -200 {lab=o2}
+N 2230 -200 2020 -200 {lab=o2}
+N 2480 -530 2480 -600 {lab=vdd}
+N 2480 -500 2480 -530 {lab=vdd}
+N 2480 -470 2480 30 {lab=x2}
+N 2480 30 2020 30 {lab=x2}
+N 1620 -500 1650 -500 {lab=o2}
+N 1650 -500 1650 -100 {lab=o2}
+N 1650 -100 1620 -100 {lab=o2}
+N 1980 -500 1950 -500 {lab=o1}
+N 1950 -500 1950 -100 {lab=o1}
+N 1950 -100 1980 -100 {lab=o1}
+N 1650 -300 2020 -300 {lab=o2}
+N 1580 -260 1950 -260 {lab=o1}
+N 1580 300 2020 300 {lab=st}
+N 1800 420 1800 300 {lab=st}
+N 1800 480 1800 600 {lab=vss}
+N 1800 450 1810 450 {lab=vss}
+N 1810 450 1810 600 {lab=vss}
+N 2720 -530 2720 -600 {lab=vdd}
+N 2720 -500 2730 -500 {lab=vdd}
+N 2730 -500 2730 -600 {lab=vdd}
+N 2680 -500 2680 0 {lab=o1}
+N 2680 0 2680 450 {lab=o1}
+N 2720 -470 2720 420 {lab=sn}
+N 2720 480 2720 600 {lab=vss}
+N 2720 450 2730 450 {lab=vss}
+N 2730 450 2730 600 {lab=vss}
+N 2970 -530 2970 -600 {lab=vdd}
+N 2970 -500 2980 -500 {lab=vdd}
+N 2980 -500 2980 -600 {lab=vdd}
+N 2930 -500 2930 0 {lab=o2}
+N 2930 0 2930 450 {lab=o2}
+N 2970 -470 2970 420 {lab=sp}
+N 2970 480 2970 600 {lab=vss}
+N 2970 450 2980 450 {lab=vss}
+N 2980 450 2980 600 {lab=vss}
+N 3270 -530 3270 -600 {lab=vdd}
+N 3270 -470 3270 -380 {lab=n1}
+N 3270 -320 3270 -230 {lab=n2}
+N 3270 -170 3270 420 {lab=q}
+N 3270 -500 3280 -500 {lab=vdd}
+N 3270 -350 3280 -350 {lab=vdd}
+N 3270 -200 3280 -200 {lab=vdd}
+N 3280 -200 3280 -600 {lab=vdd}
+N 3270 480 3270 600 {lab=vss}
+N 3270 450 3280 450 {lab=vss}
+N 3280 450 3280 600 {lab=vss}
+N 3470 420 3470 350 {lab=q}
+N 3470 480 3470 600 {lab=vss}
+N 3470 450 3480 450 {lab=vss}
+N 3480 450 3480 600 {lab=vss}
+N 3670 420 3670 350 {lab=q}
+N 3670 480 3670 600 {lab=vss}
+N 3670 450 3680 450 {lab=vss}
+N 3680 450 3680 600 {lab=vss}
+N 3270 350 3670 350 {lab=q}
+N 3970 -530 3970 -600 {lab=vdd}
+N 3970 -470 3970 -380 {lab=n3}
+N 3970 -320 3970 420 {lab=qb}
+N 3970 -500 3980 -500 {lab=vdd}
+N 3970 -350 3980 -350 {lab=vdd}
+N 3980 -350 3980 -600 {lab=vdd}
+N 3970 480 3970 600 {lab=vss}
+N 3970 450 3980 450 {lab=vss}
+N 3980 450 3980 600 {lab=vss}
+N 4170 420 4170 350 {lab=qb}
+N 3970 350 4170 350 {lab=qb}
+N 4170 480 4170 600 {lab=vss}
+N 4170 450 4180 450 {lab=vss}
+N 4180 450 4180 600 {lab=vss}
+N 4420 -530 4420 -600 {lab=vdd_logic}
+N 4420 -500 4430 -500 {lab=vdd_logic}
+N 4430 -500 4430 -600 {lab=vdd_logic}
+N 4380 -500 4380 0 {lab=q}
+N 4380 0 4380 450 {lab=q}
+N 4420 -470 4420 420 {lab=ql}
+N 4420 480 4420 600 {lab=vss}
+N 4420 450 4430 450 {lab=vss}
+N 4430 450 4430 600 {lab=vss}
+N 4720 -530 4720 -600 {lab=vdd_logic}
+N 4720 -500 4730 -500 {lab=vdd_logic}
+N 4730 -500 4730 -600 {lab=vdd_logic}
+N 4680 -500 4680 450 {lab=ql}
+N 4420 0 4680 0 {lab=ql}
+N 4720 -470 4720 420 {lab=cmp}
+N 4720 480 4720 600 {lab=vss}
+N 4720 450 4730 450 {lab=vss}
+N 4730 450 4730 600 {lab=vss}
+N 4720 100 4900 100 {lab=cmp}
+C {ipin.sym} -300 -200 0 0 {name=p1 lab=inp}
+C {ipin.sym} -300 -160 0 0 {name=p2 lab=inn}
+C {ipin.sym} -300 -120 0 0 {name=p3 lab=strobe}
+C {ipin.sym} -300 -80 0 0 {name=p4 lab=strobe_n}
+C {ipin.sym} -300 -40 0 0 {name=p5 lab=cal}
+C {ipin.sym} -300 0 0 0 {name=p6 lab=cal_n}
+C {ipin.sym} -300 40 0 0 {name=p7 lab=vbp}
+C {opin.sym} 4900 100 0 0 {name=p8 lab=cmp}
+C {iopin.sym} -200 -600 0 1 {name=p9 lab=vdd}
+C {iopin.sym} 4300 -600 0 1 {name=p10 lab=vdd_logic}
+C {iopin.sym} -200 600 0 1 {name=p11 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -300 0 0 {name=MBS w=1u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} -20 -300 0 0 {name=l1 lab=cal_n}
+C {lab_pin.sym} 20 -380 0 1 {name=l2 lab=vbp}
+C {lab_pin.sym} 30 -245 0 1 {name=l3 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -500 0 0 {name=MBU w=0.5u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 180 -500 0 0 {name=l4 lab=cal}
+C {lab_wire.sym} 330 -400 0 0 {name=l5 lab=gp}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 -500 0 0 {name=MT w=8u l=4u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {lab_wire.sym} 580 -330 0 0 {name=l6 lab=tail}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -250 0 0 {name=M1 w=10u l=1u ng=2 model=sg13_hv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 380 -250 0 0 {name=l7 lab=inp}
+C {lab_wire.sym} 420 0 0 0 {name=l8 lab=pa}
+C {sg13g2_pr/sg13_hv_pmos.sym} 640 -250 0 1 {name=M2 w=10u l=1u ng=2 model=sg13_hv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 660 -250 0 1 {name=l9 lab=inn}
+C {lab_wire.sym} 620 0 0 0 {name=l10 lab=pb}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 300 0 0 {name=M3 w=2u l=8u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 640 300 0 1 {name=M4 w=2u l=8u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 300 0 0 {name=M5 w=0.5u l=0.45u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 180 300 0 0 {name=l11 lab=cal_n}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 300 0 0 {name=M6 w=0.5u l=0.45u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 780 300 0 0 {name=l12 lab=cal_n}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1780 450 0 0 {name=MST w=2u l=0.45u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 1760 450 0 0 {name=l13 lab=strobe}
+C {lab_wire.sym} 1700 300 0 0 {name=l14 lab=st}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 150 0 1 {name=M7 w=2u l=4u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 1620 150 0 1 {name=l15 lab=pa}
+C {lab_pin.sym} 1575 205 0 0 {name=l16 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 150 0 0 {name=M8 w=2u l=4u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 1980 150 0 0 {name=l17 lab=pb}
+C {lab_pin.sym} 2030 205 0 1 {name=l18 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 -100 0 1 {name=M9 w=1u l=0.45u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 1575 -45 0 0 {name=l19 lab=vss}
+C {lab_wire.sym} 1580 80 0 0 {name=l20 lab=x1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -100 0 0 {name=M10 w=1u l=0.45u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 2030 -45 0 1 {name=l21 lab=vss}
+C {lab_wire.sym} 2020 80 0 0 {name=l22 lab=x2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -500 0 1 {name=M11 w=1u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {lab_wire.sym} 1580 -400 0 0 {name=l23 lab=o1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -500 0 0 {name=M12 w=1u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {lab_wire.sym} 2020 -400 0 0 {name=l24 lab=o2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1350 -500 0 0 {name=M13 w=0.5u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 1330 -500 0 0 {name=l25 lab=strobe}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2250 -500 0 1 {name=M14 w=0.5u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 2270 -500 0 1 {name=l26 lab=strobe}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -500 0 0 {name=M15 w=0.5u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 1080 -500 0 0 {name=l27 lab=strobe}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2500 -500 0 1 {name=M16 w=0.5u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 2520 -500 0 1 {name=l28 lab=strobe}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 -500 0 0 {name=M17 w=0.5u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 2680 0 0 0 {name=l29 lab=o1}
+C {lab_wire.sym} 2720 100 0 0 {name=l30 lab=sn}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 450 0 0 {name=M18 w=0.5u l=0.45u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2950 -500 0 0 {name=M19 w=0.5u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 2930 0 0 0 {name=l31 lab=o2}
+C {lab_wire.sym} 2970 100 0 0 {name=l32 lab=sp}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2950 450 0 0 {name=M20 w=0.5u l=0.45u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3250 -500 0 0 {name=M21 w=1.5u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 3230 -500 0 0 {name=l33 lab=cal_n}
+C {lab_wire.sym} 3270 -425 0 0 {name=l34 lab=n1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3250 -350 0 0 {name=M22 w=1.5u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 3230 -350 0 0 {name=l35 lab=qb}
+C {lab_wire.sym} 3270 -275 0 0 {name=l36 lab=n2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3250 -200 0 0 {name=M23 w=1.5u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 3230 -200 0 0 {name=l37 lab=sn}
+C {lab_wire.sym} 3370 350 0 0 {name=l38 lab=q}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3250 450 0 0 {name=M24 w=0.5u l=0.45u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 3230 450 0 0 {name=l39 lab=sn}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3450 450 0 0 {name=M25 w=0.5u l=0.45u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 3430 450 0 0 {name=l40 lab=qb}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3650 450 0 0 {name=M26 w=0.5u l=0.45u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 3630 450 0 0 {name=l41 lab=cal_n}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3950 -500 0 0 {name=M27 w=1u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 3930 -500 0 0 {name=l42 lab=q}
+C {lab_wire.sym} 3970 -425 0 0 {name=l43 lab=n3}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3950 -350 0 0 {name=M28 w=1u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 3930 -350 0 0 {name=l44 lab=sp}
+C {lab_wire.sym} 4070 350 0 0 {name=l45 lab=qb}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3950 450 0 0 {name=M29 w=0.5u l=0.45u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 3930 450 0 0 {name=l46 lab=sp}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4150 450 0 0 {name=M30 w=0.5u l=0.45u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 4130 450 0 0 {name=l47 lab=q}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4400 -500 0 0 {name=M31 w=2u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 4380 0 0 0 {name=l48 lab=q}
+C {lab_wire.sym} 4550 0 0 0 {name=l49 lab=ql}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4400 450 0 0 {name=M32 w=0.5u l=0.45u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4700 -500 0 0 {name=M33 w=2u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4700 450 0 0 {name=M34 w=1u l=0.45u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
