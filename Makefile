@@ -2,12 +2,9 @@
 
 TCLSH ?= tclsh
 
-.PHONY: all schematics netlist logic cal test signoff clean
+.PHONY: all netlist logic cal test signoff clean
 
 all: netlist logic
-
-schematics:
-	$(TCLSH) scripts/schematic.tcl xschem/src/*.tcl
 
 netlist:
 	$(TCLSH) scripts/netlist.tcl

@@ -15,36 +15,6 @@ proc step {name command} {
     }
 }
 
-# Check that each committed schematic is what its device list types out
-proc schematics_current {} {
-    set scratch [file join $::root build tests schematics]
-    file delete -force $scratch
-    file mkdir $scratch/xschem $scratch/scripts
-    file copy $::root/scripts/schematic.tcl $scratch/scripts/
-    set stale 0
-    foreach source [lsort [glob $::root/xschem/src/*.tcl]] {
-        exec tclsh $scratch/scripts/schematic.tcl $source
-        set cell [file rootname [file tail $source]]
-        set made [open $scratch/xschem/$cell.sch]
-        set committed [open $::root/xschem/$cell.sch]
-        if {[read $made] ne [read $committed]} {
-            puts "test: xschem/$cell.sch differs from its device list"
-            incr stale
-        }
-        close $made
-        close $committed
-    }
-    return $stale
-}
-
-puts "test: schematics against their device lists"
-if {[catch {schematics_current} stale] || $stale != 0} {
-    puts "test: schematics FAILED"
-    lappend failed schematics
-} else {
-    puts "test: schematics passed"
-}
-
 step logic [list tclsh tests/logic/run.tcl]
 
 # Sign-off runs whole whatever the own tests found, and its verdict is the last line

@@ -109,7 +109,7 @@ Two changes from the block plan are worth knowing. The preset runs the amplifier
 
 | path | contents |
 |---|---|
-| xschem/ | the six leaf schematics, typed out by scripts/schematic.tcl from the device lists in xschem/src/ |
+| xschem/ | the six leaf schematics, drawn in xschem |
 | spice/ | the hand-written levels above the leaves: islet_analog.spice (leaves, shifters, wire loads), islet_logic.spice (d_cosim wrapper), islet.spice (the IP) |
 | rtl/ | the calibration logic, islet_ctrl |
 | benches/ | the sign-off benches, one ngspice deck each, and benches/block/ for the shifter and comparator |
