@@ -1,5 +1,5 @@
-The leaf schematics, redrawn by hand
-====================================
+Redrawn leaf schematics
+=======================
 
 The six leaves are drawn schematics in xschem, with wires between the
 devices, vdd at the top, vss at the bottom and the reason for each size
@@ -31,7 +31,9 @@ Result
 Every leaf netlists the same as before. Apart from the ``sch_path`` comment
 and the brackets of the vector instances, each new netlist is also the old
 one line for line, devices in the same order, which keeps the order in
-which the mismatch samples are drawn.
+which the mismatch samples are drawn. ``signoff sim signoff/islet.toml raw
+--corner tt`` gave the same eight untrimmed offsets on both, 60 to 2166 uV
+with a sigma of 690 uV.
 
 .. list-table::
    :header-rows: 1
