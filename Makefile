@@ -4,12 +4,9 @@ TCLSH ?= tclsh
 PYTHON_EXE ?= python3
 LAYERS = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
-.PHONY: all schematics netlist logic layout rules pictures cal crossings test signoff clean
+.PHONY: all netlist logic layout rules pictures cal crossings test signoff clean
 
 all: netlist logic layout
-
-schematics:
-	$(TCLSH) scripts/schematic.tcl xschem/src/*.tcl
 
 netlist:
 	$(TCLSH) scripts/netlist.tcl
