@@ -25,8 +25,13 @@ about 4 over M1} 440 345 0 0 0.2 0.2 {}
 T {matched to M3} 670 340 0 0 0.2 0.2 {}
 T {holds pb at vss
 outside cal} 840 345 0 0 0.2 0.2 {}
-T {M13 to M16 reset the
+T {M13 and M14 reset the
 latch while strobe is low} 1150 -400 0 0 0.2 0.2 {}
+T {x1 and x2 reset through M9
+and M10, with no PMOS of
+their own, whose channel charge
+lifted them 0.5 V above vdd
+as strobe rose} 820 -330 0 0 0.2 0.2 {}
 T {M9 to M12
 cross-coupled} 1700 -40 0 0 0.2 0.2 {}
 T {mirrors twice
@@ -90,11 +95,6 @@ N 820 150 620 150 {lab=pb}
 N 820 330 820 600 {lab=vss}
 N 820 300 830 300 {lab=vss}
 N 830 300 830 600 {lab=vss}
-N 1120 -530 1120 -600 {lab=vdd}
-N 1120 -500 1130 -500 {lab=vdd}
-N 1130 -500 1130 -600 {lab=vdd}
-N 1120 -470 1120 30 {lab=x1}
-N 1120 30 1580 30 {lab=x1}
 N 1370 -530 1370 -600 {lab=vdd}
 N 1370 -500 1380 -500 {lab=vdd}
 N 1380 -500 1380 -600 {lab=vdd}
@@ -123,10 +123,6 @@ N 2230 -530 2230 -600 {lab=vdd}
 N 2230 -500 2230 -530 {lab=vdd}
 N 2230 -470 2230 -200 {lab=o2}
 N 2230 -200 2020 -200 {lab=o2}
-N 2480 -530 2480 -600 {lab=vdd}
-N 2480 -500 2480 -530 {lab=vdd}
-N 2480 -470 2480 30 {lab=x2}
-N 2480 30 2020 30 {lab=x2}
 N 1620 -500 1650 -500 {lab=o2}
 N 1650 -500 1650 -100 {lab=o2}
 N 1650 -100 1620 -100 {lab=o2}
@@ -266,10 +262,6 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 1350 -500 0 0 {name=M13 w=0.5u l=0.45u model=sg13
 C {lab_pin.sym} 1330 -500 0 0 {name=l25 lab=strobe}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2250 -500 0 1 {name=M14 w=0.5u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
 C {lab_pin.sym} 2270 -500 0 1 {name=l26 lab=strobe}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -500 0 0 {name=M15 w=0.5u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 1080 -500 0 0 {name=l27 lab=strobe}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2500 -500 0 1 {name=M16 w=0.5u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 2520 -500 0 1 {name=l28 lab=strobe}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2700 -500 0 0 {name=M17 w=0.5u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
 C {lab_pin.sym} 2680 0 0 0 {name=l29 lab=o1}
 C {lab_wire.sym} 2720 100 0 0 {name=l30 lab=sn}

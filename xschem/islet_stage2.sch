@@ -29,8 +29,9 @@ the pair loads the UGB} 2290 225 0 0 0.2 0.2 {}
 T {10 uA} 2590 400 0 0 0.2 0.2 {}
 T {turns the output device
 off in power-down} 3500 -365 0 0 0.2 0.2 {}
-T {about 300 ohm, with the switch
-near 1/gm of the output device} 3660 5 0 0 0.2 0.2 {}
+T {about 2.1 kohm, well above 1/gm of
+the output device, for a zero near
+30 MHz that lifts the phase margin} 3660 5 0 0 0.2 0.2 {}
 T {3.2 pF for a UGB near 6 MHz} 3660 105 0 0 0.2 0.2 {}
 T {The switch is placed on the output side of Cc, so its
 charge goes into a plate held by a low impedance and not
@@ -256,7 +257,7 @@ C {lab_pin.sym} 1560 40 0 1 {name=l9 lab=pd_n}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5100 -340 0 0 {name=MO w=240u l=0.45u ng=16 model=sg13_hv_pmos spiceprefix=X m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5100 420 0 0 {name=MS w=100u l=2u ng=8 model=sg13_hv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 5080 420 0 0 {name=l51 lab=nb}
-C {sg13g2_pr/rppd.sym} 3560 30 0 0 {name=RZ w=4u l=4u model=rppd spiceprefix=X body=vss b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3560 30 0 0 {name=RZ w=2u l=16u model=rppd spiceprefix=X body=vss b=0 m=1}
 C {lab_wire.sym} 3560 80 1 0 {name=l31 lab=m}
 C {sg13g2_pr/cap_cmim.sym} 3560 130 0 0 {name=CC w=46u l=46u model=cap_cmim spiceprefix=X m=1}
 C {lab_wire.sym} 3680 190 0 0 {name=l32 lab=q}
