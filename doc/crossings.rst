@@ -89,7 +89,10 @@ passives, below the 32 MHz of the pair's own row at ff_hot, but the loop's
 unity-gain frequency falls with it and the margin there is the highest.
 
 The bias bench also prints whether bias_ok rose before the tail current
-was within 5 %, which no row judges. It did in the cases of a 1 us supply
-ramp, of vdd_logic arriving late and of a power-down release at every
-crossing, by less than the start-up time. The calibration then still waits
-eight cycles (2 us) before its first decision.
+was within 5 % (ok_early_v), which no row judges. With bcs passives (the
+two crossings of the first two columns) it rose up to 1.08 V early in some
+of the five cases, and so it does at ss_cold in CI's corners (cases of a
+1 us supply ramp, of vdd_logic arriving late and of a power-down release),
+by less than the start-up time. With wcs passives it stayed low. The
+calibration still waits eight cycles (2 us) after bias_ok before its first
+decision, so no decision is made on a bias line that is still settling.
