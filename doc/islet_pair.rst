@@ -32,10 +32,11 @@ Building
 --------
 
 You build the layout with ``make layout``. Magic writes
-``build/layout/islet_pair_magic.gds``, and ``layout/extblock.py`` adds the
+``build/layout/islet_pair_magic.gds``, and ``scripts/extblock.py`` adds the
 EXTBlock layer over the rppd bodies, which Magic leaves out, to give
-``build/layout/islet_pair.gds``. ``make picture`` redraws ``doc/islet_pair.png``
-with ``layout/picture.py`` (the picture is generated, do not edit it).
+``build/layout/islet_pair.gds``. ``make pictures`` redraws
+``doc/islet_pair.png`` with ``scripts/layout_png.py`` (the picture is
+generated, do not edit it).
 ``signoff run signoff/islet_pair.toml`` judges the cell.
 
 Ports
@@ -152,14 +153,13 @@ Results
    * - stage-one pole at tt and ss_cold, extracted
      - 29.4 MHz and 26.9 MHz (schematic 36.4 and 33.2 MHz)
 
-The stage-one pole is judged at ff_hot only. The loop bench, run with the
-drawn pair in place and the pair's own wire estimates on dl, dr, tapl and tapr
-taken out of the level above, gave a phase margin of 55.2 degrees at ff_hot
-for a pole of 32.4 MHz in the pair bench, and 54.95 degrees for an earlier
-layout at 31.6 MHz. The limit of 32 MHz is where the margin reaches the
-specification's 55 degrees. The same run gave 59.0 degrees at tt and 61.3
-degrees at ss_cold. It used a copy of the configuration under ``build/``, and
-it is not part of ``signoff run``.
+The stage-one pole is judged at ff_hot only, where the unity-gain frequency
+is highest. The limit of 32 MHz was set when Rz was still about 300 ohm: the
+loop bench with this layout in place then gave 55.2 degrees at ff_hot for a
+pole of 32.4 MHz, and 54.95 degrees for an earlier layout at 31.6 MHz. With
+Rz at 2.1 kohm the same loop gives 65.7 degrees at ff_hot (see the note on
+the Miller zero), and the row keeps the layout from losing what the first
+layout had.
 
 The wiring figure includes the rppd body capacitance, which Magic extracts as
 node capacitance on the string nodes (about 5.6 fF a node), although the kit's
@@ -171,6 +171,7 @@ capacitance at all.
 
 The kit deck that signoff runs holds the wide-line spacing rules (M1.e and
 Mn.e to Mn.g), and it passes. LU.b is not in that deck. Every NMOS sits in a
-ring of substrate ties within 12.1 um of any part of its N+ area, so the
-layout keeps LU.b by construction. The project's own check of both rules is
-not written yet.
+ring of substrate ties, and the project's own check (``make rules``) measures
+both rules on the drawn leaves: the worst distance from N+ to a tie in this
+cell is 11.9 um, and the smallest space beside a wide line is 1.88 um on
+Metal1 and 0.43 um on Metal2 to Metal5.

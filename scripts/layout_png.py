@@ -19,7 +19,11 @@ view.load_layout(layout, True)
 view.load_layer_props(layers)
 view.max_hier()
 view.zoom_fit()
-view.save_image(picture, 500, 1100)
+
+# Size the picture to the cell, 900 pixels on its longer side
+box = view.active_cellview().cell.dbbox()
+scale = 900 / max(box.width(), box.height())
+view.save_image(picture, round(box.width() * scale) + 20, round(box.height() * scale) + 20)
 
 # Mark the picture as generated, in a tEXt chunk after the header
 with open(picture, "rb") as handle:
