@@ -56,11 +56,20 @@ option temp=27
 * magnitude bit from the MSB with the half sink on, kept while the offset
 * keeps its sign. Operating points stand in for the comparator decisions.
 * Results pass between analyses in shell variables, because each op opens a
-* new plot. A failed op opens none, which the check after each op finds.
+* new plot. A failed op opens none, or an empty one, which the checks after
+* each op find.
 set before = "$curplot"
 op
 strcmp same_plot "$curplot" "$before"
+set points = ""
+let found = length(v(out))
+set points = "$&found"
+strcmp no_points "$points" ""
 if $same_plot = 0
+  echo "drift: an operating point did not converge"
+  quit 1
+end
+if $no_points = 0
   echo "drift: an operating point did not converge"
   quit 1
 end
@@ -77,7 +86,15 @@ foreach bit 6 5 4 3 2 1 0
   set before = "$curplot"
   op
   strcmp same_plot "$curplot" "$before"
+  set points = ""
+  let found = length(v(out))
+  set points = "$&found"
+  strcmp no_points "$points" ""
   if $same_plot = 0
+    echo "drift: an operating point did not converge"
+    quit 1
+  end
+  if $no_points = 0
     echo "drift: an operating point did not converge"
     quit 1
   end
@@ -88,35 +105,45 @@ end
 alter Vhalf dc=0
 
 * Hold the code across temperature
-set before = "$curplot"
-op
-strcmp same_plot "$curplot" "$before"
-if $same_plot = 0
-  echo "drift: an operating point did not converge"
+* Each sweep steps out from 27 C, so every point starts from the solution of
+* the one before. An operating point taken from scratch at 85 C failed in
+* one of eight samples at tt.
+set points = ""
+dc temp 27 85 5.8
+let swept = length(v(out))
+set points = "$&swept"
+strcmp no_points "$points" ""
+if $no_points = 0
+  echo "drift: the sweep to 85 C did not run"
   quit 1
 end
-let result = (v(out) - v(inp))*1e6
+if $points lt 11
+  echo "drift: the sweep to 85 C stopped after $points points"
+  quit 1
+end
+let offset = (v(out) - v(inp))*1e6
+let result = offset[0]
 set room = "$&result"
-option temp=-40
-set before = "$curplot"
-op
-strcmp same_plot "$curplot" "$before"
-if $same_plot = 0
-  echo "drift: an operating point did not converge"
-  quit 1
-end
-let result = (v(out) - v(inp))*1e6
-set cold = "$&result"
-option temp=85
-set before = "$curplot"
-op
-strcmp same_plot "$curplot" "$before"
-if $same_plot = 0
-  echo "drift: an operating point did not converge"
-  quit 1
-end
-let result = (v(out) - v(inp))*1e6
+let result = offset[10]
 set hot = "$&result"
+
+set points = ""
+dc temp 27 -40 -6.7
+let swept = length(v(out))
+set points = "$&swept"
+strcmp no_points "$points" ""
+if $no_points = 0
+  echo "drift: the sweep to -40 C did not run"
+  quit 1
+end
+if $points lt 11
+  echo "drift: the sweep to -40 C stopped after $points points"
+  quit 1
+end
+let offset = (v(out) - v(inp))*1e6
+let result = offset[10]
+set cold = "$&result"
+
 let cold_slope = abs($room - $cold)/67
 let hot_slope = abs($hot - $room)/58
 let uv_per_c = cold_slope

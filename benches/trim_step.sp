@@ -57,7 +57,15 @@ save out inp run
 set before = "$curplot"
 op
 strcmp same_plot "$curplot" "$before"
+set points = ""
+let found = length(v(out))
+set points = "$&found"
+strcmp no_points "$points" ""
 if $same_plot = 0
+  echo "trim_step: no operating point at code zero"
+  quit 1
+end
+if $no_points = 0
   echo "trim_step: no operating point at code zero"
   quit 1
 end
@@ -80,7 +88,15 @@ foreach sign 0 1
     set before = "$curplot"
     op
     strcmp same_plot "$curplot" "$before"
+    set points = ""
+    let found = length(v(out))
+    set points = "$&found"
+    strcmp no_points "$points" ""
     if $same_plot = 0
+      echo "trim_step: no operating point at code $code, sign $sign"
+      quit 1
+    end
+    if $no_points = 0
       echo "trim_step: no operating point at code $code, sign $sign"
       quit 1
     end

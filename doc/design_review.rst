@@ -40,8 +40,8 @@ Findings on the plan
      - high
      - Output pole placed at 25 MHz or more (200 uA in the output device),
        phase margin judged at every corner.
-     - Now: the loop bench at tt, ss_cold and ff_hot. Later: the crossing
-       run ff at 3.0 V and 85 C.
+     - Now: the loop bench at tt, ss_cold and ff_hot, and the crossings in
+       doc/crossings.rst, ff at 3.0 V and 85 C among them.
    * - R3
      - The pair's gate-drain overlap alone puts 55 to 73 fF on each
        stage-one node, and with the rest the stage-one pole falls to 20 to
@@ -49,16 +49,18 @@ Findings on the plan
      - high
      - NMOS cascodes above the pair keep its overlap off the stage-one
        nodes. Rz tracks the stage-one pole because both are rppd.
-     - Now: the loop bench with junction areas and the estimated wire loads
-       of ``spice/islet_analog.spice`` at all three corners.
+     - Now: the loop bench at all three corners with the drawn pair and
+       trim extracted, and junction areas and estimated wire loads on the
+       rest.
    * - R4
      - Trim units matched to 0.5 % give a 3 sigma step of 0.65 LSB at the
        MSB, above the DNL budget.
      - medium
      - Units of 72 um2 of gate at gm/Id near 5, and DNL budgeted on the steps
        that a 6 sigma offset reaches.
-     - Later: a trim step bench with mismatch samples at the 31 to 32 and 15
-       to 16 steps, and the model's linearity record. Listed in
+     - Now: the trim_step rows of the project's own, 8 mismatch samples at
+       each corner judged against the 35 uV DNL term, and the trim leaf's
+       own carry row. Later: the model's linearity record, listed in
        signoff/pending.
    * - R5
      - The noise integrated in each decision is about 11 uV rms, which the
@@ -133,25 +135,108 @@ the design as it stands.
      - The DC gain row asks for the extracted core, but the loop bench runs
        on the six schematic leaves, so layout parasitics on the stage-one
        nodes and on the gain would go unseen.
-     - not built yet
-     - The drawn islet_pair and islet_trim do not exist yet. When they do,
-       the loop deck must take their netlists extracted in the same CI run
-       and report its figures as extracted. The row stays in signoff/pending
-       until then.
+     - fixed
+     - islet_pair and islet_trim are drawn, and signoff/islet.toml gives
+       them layout keys, so every bench, the loop bench included,
+       simulates their extraction made in the same run. The wire loads at
+       the level above keep only the routes between the leaves and the
+       wiring inside the leaves that are not drawn yet.
    * - C2
      - The two layout rules that the specification asks to measure in an own
        script (LU.b at 20 um and the wide-metal spacings) had been left to the
        kit's deck alone, so a tie 25 um from an N+ area could slip through.
-     - not built yet
-     - A Tcl script that measures both rules on the drawn leaves and fails
-       on a violation is part of the layout work, and is listed in
-       signoff/pending.
+     - fixed
+     - ``scripts/rules.tcl`` measures both rules on the two drawn leaves and
+       fails on a violation, in ``make test``. ``tests/rules.tcl`` draws a
+       clean case and one violation of each rule from
+       ``tests/cases/rules_cases.tcl`` and checks that each is caught.
    * - C3
      - The cal bench judges a noise-free transient offset against the full
        150 uV, although the budget needs up to 29 uV of decision noise.
      - fixed
-     - After each cal run, ``benches/cal_noise.tcl`` runs the noise bench's
-       follower through .noise in the same folder, with the same corner,
-       models and seed, and reports ``vos_uv`` as the absolute transient
-       offset plus the three-sigma decision noise. The offset rows judge that
-       sum at every corner and sample.
+     - After each cal run, ``benches/cal_noise.tcl`` runs a .noise deck in
+       the same folder, with the same corner, models and seed, and reports
+       ``vos_uv`` as the absolute transient offset plus the three-sigma
+       decision noise. The offset rows judge that sum at every corner and
+       sample. The noise is taken in the preset state since D3.
+
+Findings on the first landing
+-----------------------------
+
+The netlists and the waveforms of the cal, loop and wake runs of the first
+landing were read, and some benches were run at other corners and with
+another mismatch draw. Each finding was fixed at its cause, and no limit was
+eased. Notes on the design failures among them are in doc/notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering run
+   * - D1
+     - Phase margin 56.3 deg at ff_hot in CI and 55.4 deg at ss, 3.0 V,
+       -40 C with bcs passives; 4.68 MHz at ss, 3.0 V, 85 C with wcs
+       passives. The drawn pair lowered ff_hot to 53.7 deg.
+     - high
+     - Rz raised from about 300 ohm to 2.1 kohm, a left-half-plane zero near
+       30 MHz. On the schematic: 68.4 deg at ff_hot, 74.8 deg at ss_cold,
+       at least 67.7 deg and 4.82 MHz at the crossings. Extracted: see the
+       covering runs.
+     - loop and preset_loop rows at every corner (``signoff run``);
+       doc/crossings.rst (``make crossings``)
+   * - D2
+     - With the mismatch draw of seed 7 at ff_hot, sample 70005 stopped
+       with "Timestep too small" at the last strobe.
+     - high
+     - The latch's inner nodes are no longer reset by PMOS switches of their
+       own, whose channel charge lifted them 0.46 V above vdd and forward
+       biased their junctions. The comparator's decisions, speed and offset
+       are unchanged.
+     - ``signoff sim signoff/islet.toml cal --corner ff_hot --samples 8
+       --seed 7``, kept as a recorded run: all eight samples and the
+       nominal run complete, 46.7 to 92.4 uV (commit 611236d, extracted)
+   * - D3
+     - The decision noise was taken from the follower of normal operation,
+       with the series switches and the input source in the path.
+     - medium
+     - ``benches/decision_noise.sp`` takes .noise in the preset state (cal
+       and pre high, gates on the shunt switches and vref's 1 kohm source),
+       and the cal runs add its three sigma.
+     - every cal run (``decision_uv`` in its post log)
+   * - D4
+     - The wake bench held code zero, so no trim sink carried current into a
+       load on wake.
+     - medium
+     - The wake bench wakes at code zero, +127 and -127 and judges the
+       slowest.
+     - wake row at every corner
+   * - D5
+     - The output-stage gate x rises above vdd as a preset closes after a
+       large excursion (3.7 V at 3.3 V at tt, 4.02 V at 3.6 V at ff_hot).
+     - medium
+     - Not changed. A run with and without the drain junctions on x shows
+       that x peaks at the same level, the code and all eight decisions are
+       the same, and the strobe levels differ by a constant reverse leakage
+       that normal operation sees too.
+     - the two runs of sample 70007 at ff_hot, seed 7, in the note on the
+       output-stage gate (outside CI)
+   * - D6
+     - The preset closes a second loop, out through the follower switch to
+       the inverting gate, whose stability was not shown.
+     - medium
+     - ``benches/preset_loop.sp`` breaks that loop at fb, the follower's
+       feedback input, which the level above now brings out beside out.
+     - preset_phase_margin row of the project's own, at least 55 deg at
+       every corner
+   * - D7
+     - A stopped run printed figures (transient_uv = 0), voided only by the
+       error that ngspice reported.
+     - medium
+     - Every deck checks that its analysis completed (stop time reached,
+       sweep complete, each operating point converged) and quits with an
+       error before printing.
+     - every bench; the stopped run of D2 before its fix
