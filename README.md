@@ -2,7 +2,7 @@
 
 islet is a self-calibrating precision operational amplifier macro for the analog front end of a microcontroller, in IHP SG13G2. At power-up it nulls its own input offset by steering binary-weighted trim currents into taps of its input stage's rppd loads, found by a successive-approximation search of eight comparator decisions. It holds the code while it is powered down between conversions and wakes already nulled. A test pin runs the calibration and shifts the code out.
 
-The design is at its first cut: every block is transistors on the schematic, the whole IP calibrates at the typical corner, and nothing is laid out yet.
+Every block is transistors. The input pair with its tapped loads (islet_pair) and the trim array (islet_trim) are laid out common-centroid in Magic, and every bench of the whole IP simulates their extraction. The other four leaves are schematics with estimated wire loads, and the whole IP calibrates and meets every binding row of the specification at every corner and mismatch sample.
 
 ```
             vref ──────────────┬──────────────────────────────┬─────────┐
@@ -26,29 +26,42 @@ The design is at its first cut: every block is transistors on the schematic, the
 
 ## Results
 
-The figures below come from one run of `signoff run signoff/islet.toml` on commit af5a7a6, on the schematic leaves with the estimated wire loads and no layout extracted. The verdict of that run was SIGNOFF OPEN, with every open item in `signoff/pending`. Each offset includes three sigma of the decision noise, taken from .noise at the same corner (45.2 uV at tt).
+The figures below come from one run of `signoff run signoff/islet.toml` on commit 60c700e, with islet_pair and islet_trim extracted from their layout and the other leaves on the schematic with estimated wire loads, except the drift row, which comes from `signoff sim signoff/islet.toml drift --corner tt` on commit fdcd6f9 after its deck was changed to sweep the temperature. The verdict of that run was SIGNOFF OPEN, with every open item in `signoff/pending`. Each offset includes three sigma of the decision noise, taken from .noise with the amplifier in the preset state at the same corner (46.7 uV at tt, 42.9 at ss_cold, 47.6 at ff_hot). The rows marked as the project's own are not in the specification.
 
-| row | limit | result | worst at | status | run |
+| row | limit | result | worst at | status |
+|---|---|---|---|---|
+| offset after calibration, tt, 4 mismatch samples (function_tt) | at most 150 uV | 47.9 to 86.9 uV | tt sample 3 | met |
+| offset after calibration, nominal devices (function) | at most 150 uV | 50.3 to 74.5 uV | ss_cold | met |
+| offset after calibration, 8 samples at each corner (offset) | at most 150 uV | 47.9 to 100.5 uV | tt sample 5 | met |
+| offset before trim, 8 samples at each corner | reported | 251 to 1381 uV | | |
+| calibration time, enable to final code | at most 20 us | 17.11 to 17.14 us | ss_cold | met |
+| open-loop DC gain, extracted core in place | at least 70 dB | 111.5 to 128.8 dB | ff_hot | met |
+| unity-gain frequency into 10 pF | at least 4 MHz | 5.51 to 7.96 MHz | ss_cold | met |
+| phase margin into 10 pF | at least 55 deg | 65.7 to 72.3 deg | ff_hot | met |
+| phase margin of the preset follower (own) | at least 55 deg | 66.6 to 73.7 deg | ff_hot | met |
+| wake-up to 0.1 %, unity gain, 10 pF, worst of codes 0 and +-127 | at most 2 us | 0.67 to 1.73 us | ss_cold | met |
+| supply current in normal operation, tt | at most 300 uA | 281.9 uA | tt | met |
+| vdd current in power-down, 85 C | at most 100 nA | 4.0 to 9.1 nA | ff_hot | met |
+| vdd_logic current in power-down, 85 C | reported | 2.6 to 172.5 nA | ff_hot | |
+| bias start-up to 5 % | at most 1 us | 0.53 us | ff_hot | met |
+| trim step error 15 to 16, 8 samples at each corner (own) | at most 35 uV | 1.8 to 22.3 uV | ff_hot sample 6 | met |
+| trim step error 31 to 32, 8 samples at each corner (own) | at most 35 uV | 3.2 to 31.8 uV | ff_hot sample 6 | met |
+| trim step error 63 to 64, 8 samples at each corner | reported | 11.9 to 32.8 uV | | |
+| offset drift, -40 to 85 C, 8 samples at tt (stretch) | at most 1 uV/C | 0.61 to 4.04 uV/C | tt sample 3 | missed |
+| input noise density at 10 kHz (stretch) | at most 30 nV/rtHz | 29.0 to 34.3 nV/rtHz | ff_hot | missed at tt and ff_hot |
+| unknown logic outputs after reset (Icarus) | 0 | 0 | | met |
+| model agreement, logic bench around the model, flow rows | | not built yet | | open |
+
+The two drawn leaves have configurations of their own, each with one row of the project's own. Both ended SIGNOFF PASS with zero DRC errors and an LVS match (`signoff run` of commit 15ebbe1, the same leaves as 60c700e).
+
+| leaf | row | limit | result | area | wiring |
 |---|---|---|---|---|---|
-| offset after calibration, tt, 4 mismatch samples (function_tt) | at most 150 uV | 47.1 to 104.1 uV | tt sample 2 | met, schematic | cal bench, `signoff run` of af5a7a6 |
-| offset after calibration, nominal devices (function) | at most 150 uV | 48.7 to 73.3 uV | ss_cold | met, schematic | cal bench, `signoff run` of af5a7a6 |
-| offset after calibration, 8 samples at each corner (offset) | at most 150 uV | 45.4 to 104.1 uV | tt sample 2 | met, schematic | cal bench, `signoff run` of af5a7a6 |
-| offset before trim, 8 samples at each corner | reported | 47 to 2299 uV | | schematic | raw bench, `signoff run` of af5a7a6 |
-| calibration time, enable to final code | at most 20 us | 17.11 to 17.14 us | ss_cold | met, schematic | cal bench, `signoff run` of af5a7a6 |
-| open-loop DC gain | at least 70 dB | 111.5 to 128.8 dB | ff_hot | met on the schematic, extracted core not yet run | loop bench, `signoff run` of af5a7a6 |
-| unity-gain frequency into 10 pF | at least 4 MHz | 5.38 to 7.81 MHz | ss_cold | met, schematic | loop bench, `signoff run` of af5a7a6 |
-| phase margin into 10 pF | at least 55 deg | 56.3 to 62.3 deg | ff_hot | met, schematic | loop bench, `signoff run` of af5a7a6 |
-| wake-up to 0.1 %, unity gain, 10 pF | at most 2 us | 0.69 to 1.71 us | ss_cold | met, schematic | wake bench, `signoff run` of af5a7a6 |
-| supply current in normal operation, tt | at most 300 uA | 281.9 uA | tt | met, schematic | current bench, `signoff run` of af5a7a6 |
-| vdd current in power-down, 85 C | at most 100 nA | 3.9 to 9.2 nA | ff_hot | met, schematic | current bench, `signoff run` of af5a7a6 |
-| vdd_logic current in power-down, 85 C | reported | 2.6 to 172.5 nA | ff_hot | schematic | current bench, `signoff run` of af5a7a6 |
-| bias start-up to 5 % | at most 1 us | 0.53 us | ff_hot | met, schematic | bias bench, `signoff run` of af5a7a6 |
-| offset drift, -40 to 85 C, 8 samples at tt (stretch) | at most 1 uV/C | 0.25 to 6.56 uV/C | tt sample 8 | missed, schematic | drift bench, `signoff run` of af5a7a6 |
-| input noise density at 10 kHz (stretch) | at most 30 nV/rtHz | 29.0 to 34.3 nV/rtHz | ff_hot | missed at tt and ff_hot, schematic | noise bench, `signoff run` of af5a7a6 |
-| unknown logic outputs after reset (Icarus) | 0 | 0 | | met | logic bench, `signoff run` of af5a7a6 |
-| model agreement, logic bench around the model, flow rows | | not built yet | | open | none |
+| islet_pair | stage-one pole at ff_hot | at least 32 MHz | 32.4 MHz | 10322 um2 | 618 fF |
+| islet_trim | step error at the carries 15 to 16 and 31 to 32, 8 samples at each corner | at most 0.3 LSB | 0.04 to 0.17 LSB | 6258 um2 | 517 fF |
 
-`make cal` on the same commit printed an offset of +72.0 uV before calibration (raw bench, code zero, nominal devices) and -27.6 uV after, code +1, with 45.2 uV of decision noise, so an offset figure of 72.8 uV, and 17.11 us from enable to the final code.
+`make cal` on commit fdcd6f9 printed an offset of +71.0 uV before calibration (raw bench, code zero, nominal devices) and -27.6 uV after, code +1, with 46.7 uV of decision noise, so an offset figure of 74.3 uV, and 17.12 us from enable to the final code.
+
+The crossings of the specification's ranges were run outside CI with `make crossings`; every block works there and the results are in doc/crossings.rst. The pictures of the two leaves are doc/islet_pair.png and doc/islet_trim.png.
 
 ## Running it
 
@@ -61,12 +74,24 @@ You need the tools below on the PATH and the IHP SG13G2 PDK under `$PDK_ROOT`.
 | xschem | netlisting the leaf schematics |
 | Icarus Verilog 13 | the logic, its testbench and the co-simulation |
 | tclsh 8.6 and make | the build and test scripts |
+| Magic 8.3 | the layout of islet_pair and islet_trim, from the kit's device generators |
+| Python 3 with the klayout module (`$PYTHON_EXE`) | EXTBlock over the rppd bodies, the project's own check of LU.b and the wide-metal spacings, the layout pictures |
 
 To calibrate the whole IP once at the typical corner and print the offset before and after, the code and the calibration time:
 
     make cal
 
-To run the project's own tests and then `signoff run signoff/islet.toml` whole, as CI does:
+To build the two layouts into build/layout, check LU.b and the wide-metal spacings on them, and redraw their pictures:
+
+    make layout
+    make rules
+    make pictures
+
+To run each block's shortest bench at the four crossings of the supply, temperature, process and passive corners (9 minutes on 8 cores on commit 611236d):
+
+    make crossings
+
+To run the project's own tests and then `signoff run` whole on every configuration in signoff/, as CI does:
 
     make test
 
@@ -103,22 +128,24 @@ The first en after rst_n starts the calibration once bias_ok is high. cal opens 
 
 The unit sink is 1/46 of the pair's tail, so the LSB is (Iu/Itail)·n·UT/8, about 96 µV at 27 °C, proportional to absolute temperature as the load-mismatch offset is.
 
-Two changes from the block plan are worth knowing. The preset runs the amplifier as a follower for one cycle instead of forcing out and the output stage's gate, and the Miller switch sits on the output side of Cc (see doc/notes). There are thirteen level shifters, because half has one of its own, and the logic reports saturation on the sat port.
+A few changes from the block plan are worth knowing. The preset runs the amplifier as a follower for one cycle instead of forcing out and the output stage's gate, and the Miller switch sits on the output side of Cc. Rz is 2.1 kΩ, which puts a left-half-plane zero near 30 MHz for phase margin at ff_hot. The comparator's latch resets its inner nodes through the latch alone. The analog level brings out fb, the feedback input of the preset follower, which the top level ties to out and a bench can break. doc/notes has the reason for each. There are thirteen level shifters, because half has one of its own, and the logic reports saturation on the sat port.
 
 ## Layout of the repository
 
 | path | contents |
 |---|---|
 | xschem/ | the six leaf schematics, drawn in xschem |
-| spice/ | the hand-written levels above the leaves: islet_analog.spice (leaves, shifters, wire loads), islet_logic.spice (d_cosim wrapper), islet.spice (the IP) |
+| layout/ | the Magic Tcl scripts of the two drawn leaves, islet_pair and islet_trim |
+| spice/ | the hand-written levels above the leaves: islet_analog.spice (leaves, shifters, the routes between leaves and the wiring inside the undrawn ones), islet_logic.spice (d_cosim wrapper), islet.spice (the IP) |
 | rtl/ | the calibration logic, islet_ctrl |
-| benches/ | the sign-off benches, one ngspice deck each, and benches/block/ for the shifter and comparator |
-| tests/ | the logic testbench, the project's test runner and the planted faults |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review and the notes on design failures |
+| benches/ | the sign-off benches, one ngspice deck each, benches/block/ for the shifter, comparator and pair, and benches/crossings/ for the crossing runs |
+| scripts/ | the build scripts: netlisting, logic, layout with EXTBlock, the own rule check, pictures, `make cal` and `make crossings` |
+| tests/ | the logic testbench, the rule check's test and its cases, the project's test runner and the planted faults |
+| signoff/ | the sign-off configurations (the whole IP and the two drawn leaves), the locked limits and the pending list |
+| doc/ | the design review, the crossing runs, the pair's layout guide, the leaf pictures and the notes on design failures |
 
 ## Run times
 
-A cal run at tt with nominal devices took 41.4 s on one ngspice thread, and its .noise step a few seconds more (`make cal`, commit af5a7a6). A run stays under the 3 minutes allowed because the clock is a smooth source that sets no breakpoints and the time step is bounded at 50 ns.
+A cal run at tt with nominal devices and the pair and trim extracted took 64.4 s on one ngspice thread, its .noise step included (`make cal`, commit fdcd6f9). A run stays under the 3 minutes allowed because the clock is a smooth source that sets no breakpoints and the time step is bounded at 50 ns.
 
-`signoff run signoff/islet.toml` made 76 simulation runs for the specification rows (27 cal, 24 raw, 8 drift, 4 current, 3 each of bias, loop, noise and wake, and the logic test) and 3 loop runs for the planted fault. It took 5 min 2 s on 8 cores (38 min of CPU time). `.ci/run` on a clean clone with an empty HOME took 4 min 57 s in all on af5a7a6 and 5 min 18 s on the commit that moved the power-up supplies into one include, against the 30 minutes allowed.
+`signoff run signoff/islet.toml` made 103 simulation runs for the specification's rows and the project's own (27 cal, 24 raw, 24 trim_step, 8 drift, 4 current, 3 each of bias, loop, preset_loop, noise and wake, and the logic test) and 3 loop runs for the planted fault. It took 12 min 36 s on 8 cores (96 min of CPU time) on commit 60c700e.
