@@ -148,4 +148,4 @@ A few changes from the block plan are worth knowing. The preset runs the amplifi
 
 A cal run at tt with nominal devices and the pair and trim extracted took 64.4 s on one ngspice thread, its .noise step included (`make cal`, commit fdcd6f9). A run stays under the 3 minutes allowed because the clock is a smooth source that sets no breakpoints and the time step is bounded at 50 ns.
 
-`signoff run signoff/islet.toml` made 103 simulation runs for the specification's rows and the project's own (27 cal, 24 raw, 24 trim_step, 8 drift, 4 current, 3 each of bias, loop, preset_loop, noise and wake, and the logic test) and 3 loop runs for the planted fault. It took 12 min 36 s on 8 cores (96 min of CPU time) on commit 60c700e.
+`signoff run signoff/islet.toml` made 103 simulation runs for the specification's rows and the project's own (27 cal, 24 raw, 24 trim_step, 8 drift, 4 current, 3 each of bias, loop, preset_loop, noise and wake, and the logic test) and 3 loop runs for the planted fault. It took 12 min 36 s on 8 cores (96 min of CPU time) on commit 60c700e. The longest of its 27 cal runs took 89 s (ss_cold sample 4, from the times at which its deck and its log were written).
