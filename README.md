@@ -26,7 +26,7 @@ Every block is transistors. The input pair with its tapped loads (islet_pair) an
 
 ## Results
 
-The figures below come from one run of `signoff run signoff/islet.toml` on commit 60c700e, with islet_pair and islet_trim extracted from their layout and the other leaves on the schematic with estimated wire loads, except the drift row, which comes from `signoff sim signoff/islet.toml drift --corner tt` on commit fdcd6f9 after its deck was changed to sweep the temperature. The verdict of that run was SIGNOFF OPEN, with every open item in `signoff/pending`. Each offset includes three sigma of the decision noise, taken from .noise with the amplifier in the preset state at the same corner (46.7 uV at tt, 42.9 at ss_cold, 47.6 at ff_hot). The rows marked as the project's own are not in the specification.
+The figures below come from the run of `signoff run signoff/islet.toml` that `.ci/run` made on a clean clone of commit 815f7e9, with islet_pair and islet_trim extracted from their layout and the other leaves on the schematic with estimated wire loads. An earlier run on commit 60c700e gave the same figures for every row but the drift, whose deck changed after it. The verdict of that run was SIGNOFF OPEN, with every open item in `signoff/pending`. Each offset includes three sigma of the decision noise, taken from .noise with the amplifier in the preset state at the same corner (46.7 uV at tt, 42.9 at ss_cold, 47.6 at ff_hot). The rows marked as the project's own are not in the specification.
 
 | row | limit | result | worst at | status |
 |---|---|---|---|---|
@@ -52,7 +52,7 @@ The figures below come from one run of `signoff run signoff/islet.toml` on commi
 | unknown logic outputs after reset (Icarus) | 0 | 0 | | met |
 | model agreement, logic bench around the model, flow rows | | not built yet | | open |
 
-The two drawn leaves have configurations of their own, each with one row of the project's own. Both ended SIGNOFF PASS with zero DRC errors and an LVS match (`signoff run` of commit 15ebbe1, the same leaves as 60c700e).
+The two drawn leaves have configurations of their own, each with one row of the project's own. Both ended SIGNOFF PASS with zero DRC errors and an LVS match in the same `.ci/run` of commit 815f7e9.
 
 | leaf | row | limit | result | area | wiring |
 |---|---|---|---|---|---|
@@ -148,4 +148,4 @@ A few changes from the block plan are worth knowing. The preset runs the amplifi
 
 A cal run at tt with nominal devices and the pair and trim extracted took 64.4 s on one ngspice thread, its .noise step included (`make cal`, commit fdcd6f9). A run stays under the 3 minutes allowed because the clock is a smooth source that sets no breakpoints and the time step is bounded at 50 ns.
 
-`signoff run signoff/islet.toml` made 103 simulation runs for the specification's rows and the project's own (27 cal, 24 raw, 24 trim_step, 8 drift, 4 current, 3 each of bias, loop, preset_loop, noise and wake, and the logic test) and 3 loop runs for the planted fault. It took 12 min 36 s on 8 cores (96 min of CPU time) on commit 60c700e. The longest of its 27 cal runs took 89 s (ss_cold sample 4, from the times at which its deck and its log were written).
+`signoff run signoff/islet.toml` made 103 simulation runs for the specification's rows and the project's own (27 cal, 24 raw, 24 trim_step, 8 drift, 4 current, 3 each of bias, loop, preset_loop, noise and wake, and the logic test) and 3 loop runs for the planted fault. It took 12 min 36 s on 8 cores (96 min of CPU time) on commit 60c700e. `.ci/run` on a clean clone of commit 815f7e9 with an empty HOME, which also runs the own tests and the configurations of the two drawn leaves, took 14 min 41 s in all, against the 30 minutes allowed. The longest of its 27 cal runs took 89 s (ss_cold sample 4, from the times at which its deck and its log were written).
