@@ -61,7 +61,11 @@ Findings on the plan
      - Now: the trim_step rows of the project's own, 8 mismatch samples at
        each corner judged against the 35 uV DNL term, and the trim leaf's
        own carry row. Later: the model's linearity record, listed in
-       signoff/pending.
+       signoff/pending. One ngspice run of 80 units at tt, made while the
+       trim was drawn and not kept, gave 0.43 % sigma a unit at gm/Id of
+       4.7, above the 0.3 % planned, which puts the 3 sigma of the 31 to 32
+       step near 0.36 LSB. The 24 fixed samples of each step row pass, the
+       worst at 31.8 uV.
    * - R5
      - The noise integrated in each decision is about 11 uV rms, which the
        first decision-noise budget did not hold, and a transient run cannot
