@@ -65,11 +65,7 @@ set points = ""
 let found = length(v(out))
 set points = "$&found"
 strcmp no_points "$points" ""
-if $same_plot = 0
-  echo "drift: an operating point did not converge"
-  quit 1
-end
-if $no_points = 0
+if $same_plot = 0 or $no_points = 0
   echo "drift: an operating point did not converge"
   quit 1
 end
@@ -90,11 +86,7 @@ foreach bit 6 5 4 3 2 1 0
   let found = length(v(out))
   set points = "$&found"
   strcmp no_points "$points" ""
-  if $same_plot = 0
-    echo "drift: an operating point did not converge"
-    quit 1
-  end
-  if $no_points = 0
+  if $same_plot = 0 or $no_points = 0
     echo "drift: an operating point did not converge"
     quit 1
   end

@@ -61,11 +61,7 @@ set points = ""
 let found = length(v(out))
 set points = "$&found"
 strcmp no_points "$points" ""
-if $same_plot = 0
-  echo "trim_step: no operating point at code zero"
-  quit 1
-end
-if $no_points = 0
+if $same_plot = 0 or $no_points = 0
   echo "trim_step: no operating point at code zero"
   quit 1
 end
@@ -92,11 +88,7 @@ foreach sign 0 1
     let found = length(v(out))
     set points = "$&found"
     strcmp no_points "$points" ""
-    if $same_plot = 0
-      echo "trim_step: no operating point at code $code, sign $sign"
-      quit 1
-    end
-    if $no_points = 0
+    if $same_plot = 0 or $no_points = 0
       echo "trim_step: no operating point at code $code, sign $sign"
       quit 1
     end
