@@ -2,6 +2,8 @@
 
 TCLSH ?= tclsh
 PYTHON_EXE ?= python3
+CORNER ?= tt
+SAMPLE ?= 0
 LAYERS = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
 .PHONY: all netlist logic layout rules pictures cal crossings test signoff clean
@@ -25,7 +27,7 @@ pictures: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/islet_trim.gds $(LAYERS) doc/islet_trim.png
 
 cal: all
-	$(TCLSH) scripts/cal.tcl
+	$(TCLSH) scripts/cal.tcl $(CORNER) $(SAMPLE)
 
 crossings: all
 	$(TCLSH) scripts/crossings.tcl
