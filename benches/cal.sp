@@ -70,6 +70,14 @@ let sign = sign_level gt v(logic_mid)[0]
 let saturated = sat_level gt v(logic_mid)[0]
 let code = magnitude*(1 - 2*(sign eq 0))
 
+* Keep the transient for the datasheet
+let high = v(logic_mid)
+let trim_code = (v(xdut.mag0) gt high) + 2*(v(xdut.mag1) gt high) + 4*(v(xdut.mag2) gt high)
+let trim_code = trim_code + 8*(v(xdut.mag3) gt high) + 16*(v(xdut.mag4) gt high)
+let trim_code = trim_code + 32*(v(xdut.mag5) gt high) + 64*(v(xdut.mag6) gt high)
+let trim_code = trim_code*(2*(v(xdut.sign) gt high) - 1)
+wrdata calibration.dat v(out) v(xdut.cal) trim_code
+
 echo "transient_uv = $&transient_uv"
 echo "t_us = $&t_us"
 echo "after_uv = $&after_uv"

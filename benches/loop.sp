@@ -64,6 +64,9 @@ if unity le 0
   quit 1
 end
 let gain_db = gain_at_1hz
+
+* Keep the curve for the datasheet
+wrdata loop_gain.dat magnitude phase
 let ugb_mhz = unity/1e6
 let pm_deg = 180 + phase_at_unity
 echo "gain_db = $&gain_db"

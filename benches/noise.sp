@@ -61,6 +61,9 @@ if abs(f[k] - 1e4) gt 1
   quit 1
 end
 let en_nv = inoise_spectrum[k]*1e9
+
+* Keep the density for the datasheet
+wrdata input_noise.dat inoise_spectrum
 echo "en_nv = $&en_nv"
 .endc
 .end

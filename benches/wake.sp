@@ -91,6 +91,9 @@ foreach code zero plus minus
     quit 1
   end
   let code_us = (settled - released)*1e6
+
+  * Keep the transient for the datasheet
+  wrdata wake_$code v(out) v(pd_n_l)
   echo "wake_us_$code = $&code_us"
 
   * Keep the slowest code
