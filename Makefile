@@ -6,7 +6,7 @@ CORNER ?= tt
 SAMPLE ?= 0
 LAYERS = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
-.PHONY: all netlist logic layout rules pictures cal crossings datasheet test signoff clean
+.PHONY: all netlist logic layout rules pictures cal crossings records datasheet test signoff clean
 
 all: netlist logic layout
 
@@ -31,6 +31,9 @@ cal: all
 
 crossings: all
 	$(TCLSH) scripts/crossings.tcl
+
+records: all
+	$(TCLSH) scripts/records.tcl
 
 datasheet: all
 	$(TCLSH) scripts/datasheet.tcl
