@@ -134,6 +134,13 @@ foreach case 1 2 3 4 5
   let band = abs(i(vtail) / ifinal - 1) - 0.05
   let tsettle = 1
   meas tran tsettle when band=0 fall=last
+
+  * Print no figure from a tail that is not settled over the final window
+  let band_end = band[length(band) - 1]
+  if tsettle gt tfinal or band_end ge 0
+    echo "bias: the tail current of case $case has not settled by $&tfinal s"
+    quit 1
+  end
   let start_us = (tsettle - tref) * 1e6
   if start_us < 0
     let start_us = 0

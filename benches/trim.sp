@@ -40,7 +40,18 @@ Xdut sign sign_n b0 b0_n b1 b1_n b2 b2_n b3 b3_n b4 b4_n b5 b5_n b6 b6_n half ha
 
 .control
 * Keep figures in variables, because every op starts a plot of its own
+* A failed op opens none, or an empty one, which the checks after each op find.
+set before = "$curplot"
 op
+strcmp same_plot "$curplot" "$before"
+set points = ""
+let found = length(v(vdd))
+set points = "$&found"
+strcmp no_points "$points" ""
+if $same_plot = 0 or $no_points = 0
+  echo "trim: no operating point with every bit clear"
+  quit 1
+end
 let supply = v(vdd)
 set supply = "$&supply"
 
@@ -52,7 +63,17 @@ foreach code 0 15 16 31 32 127
     alter vb$bit dc = level
     alter vb{$bit}_n dc = inverse
   end
+  set before = "$curplot"
   op
+  strcmp same_plot "$curplot" "$before"
+  set points = ""
+  let found = length(v(vdd))
+  set points = "$&found"
+  strcmp no_points "$points" ""
+  if $same_plot = 0 or $no_points = 0
+    echo "trim: no operating point at code $code"
+    quit 1
+  end
   let weight = -i(vdr) - i(vtapr) / 16
   set weight$code = "$&weight"
 end

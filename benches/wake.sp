@@ -6,7 +6,7 @@ islet wake-up from a long power-down, follower into 10 pF
 
 * Code held through the power-down, set from .control
 * code_sign 1 steers the trim to the other side, code_full 1 sets all seven
-* magnitude bits.
+* magnitude bits. Sign high is a positive code, as the cal bench prints it.
 .param code_sign=0
 .param code_full=0
 
@@ -59,14 +59,14 @@ foreach code zero plus minus
   alterparam code_sign = 0
   let signed_code = 0
   strcmp is_zero $code zero
-  strcmp is_minus $code minus
+  strcmp is_plus $code plus
   if $is_zero ne 0
     alterparam code_full = 1
-    let signed_code = 127
-  end
-  if $is_minus = 0
-    alterparam code_sign = 1
     let signed_code = -127
+  end
+  if $is_plus = 0
+    alterparam code_sign = 1
+    let signed_code = 127
   end
   reset
   tran 2n 6u
@@ -88,6 +88,13 @@ foreach code zero plus minus
   meas tran settled when error=$&band fall=last
   if released le 0 or settled le released
     echo "wake: no settling time at code $code"
+    quit 1
+  end
+
+  * Print no figure from an output that is outside the band at the end
+  let end_error = error[length(error) - 1]
+  if end_error gt band
+    echo "wake: the output at code $code has not settled by 6 us"
     quit 1
   end
   let code_us = (settled - released)*1e6

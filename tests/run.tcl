@@ -15,6 +15,7 @@ proc step {name command} {
     }
 }
 
+step measure [list tclsh tests/measure/run.tcl]
 step logic [list tclsh tests/logic/run.tcl]
 step rules_cases [list tclsh tests/rules.tcl]
 step rules [list tclsh scripts/rules.tcl build/layout/islet_pair.gds build/layout/islet_trim.gds]

@@ -1,0 +1,263 @@
+# Measurement test cases
+
+# Code bits of a magnitude, as stand-in parameters
+proc code_bits {magnitude} {
+    set bits {}
+    for {set bit 0} {$bit < 7} {incr bit} {
+        dict set bits bit$bit [expr {($magnitude >> $bit) & 1}]
+    }
+    return $bits
+}
+
+# Cal bench
+# en crosses half of vdd_logic at 2.001 us and cal falls through it 5 ns
+# after cal_end.
+proc cal_params {args} {
+    return [dict merge {cal_end 19.1u offset 43u sign_bit 1 sat_bit 0 stop_at 1} [code_bits 37] $args]
+}
+deck cal_positive benches/cal.sp cal.spice [cal_params] {
+    t_us 17.104 0.01
+    transient_uv 43 0.5
+    after_uv 43 0.5
+    code 37 0
+    saturated 0 0
+}
+deck cal_negative_saturated benches/cal.sp cal.spice \
+        [cal_params cal_end 15.3u offset -61u sign_bit 0 sat_bit 1 {*}[code_bits 100]] {
+    t_us 13.304 0.01
+    transient_uv 61 0.5
+    after_uv -61 0.5
+    code -100 0
+    saturated 1 0
+}
+deck cal_stopped benches/cal.sp cal.spice [cal_params stop_at 12u] {
+    fails transient_uv t_us after_uv code saturated
+}
+deck cal_never_done benches/cal.sp cal.spice [cal_params cal_end 30u] {
+    fails t_us
+}
+
+# Raw bench
+deck raw_positive benches/raw.sp raw.spice {offset 250u stop_at 1} {
+    vos_uv 250 1
+    signed_uv 250 1
+}
+deck raw_negative benches/raw.sp raw.spice {offset -730u stop_at 1} {
+    vos_uv 730 1
+    signed_uv -730 1
+}
+deck raw_stopped benches/raw.sp raw.spice {offset 250u stop_at 5u} {
+    fails vos_uv signed_uv
+}
+
+# Loop benches
+# 100 dB with poles at 60 Hz and 9 MHz cross unity at 5.196 MHz with 60.0 deg
+# of margin; 85 dB with poles at 300 Hz and 7 MHz at 4.490 MHz with 57.3 deg.
+deck loop_known benches/loop.sp loop.spice {preset 0 gain_dc 1e5 f1 60 f2 9e6} {
+    gain_db 100.0 0.05
+    ugb_mhz 5.196 0.1
+    pm_deg 60.0 1
+}
+deck loop_no_crossing benches/loop.sp loop.spice {preset 0 gain_dc 0.5 f1 60 f2 9e6} {
+    fails gain_db ugb_mhz pm_deg
+}
+deck loop_above_unity benches/loop.sp loop.spice {preset 0 gain_dc 100 f1 1e10 f2 1e10} {
+    fails gain_db ugb_mhz pm_deg
+}
+deck preset_loop_known benches/preset_loop.sp loop.spice {preset 1 gain_dc 17782.8 f1 300 f2 7e6} {
+    gain_db 85.0 0.05
+    ugb_mhz 4.490 0.1
+    pm_deg 57.3 1
+}
+deck preset_loop_no_crossing benches/preset_loop.sp loop.spice {preset 1 gain_dc 0.5 f1 300 f2 7e6} {
+    fails gain_db ugb_mhz pm_deg
+}
+
+# Wake bench
+# The output settles into 0.1 % of vdd/2 after tau ln(1000), 6.908 tau. With
+# the tail of 0.3 % decaying in 0.4 us, the last entry is at 0.4 ln(3) us.
+proc wake_params {args} {
+    return [dict merge {tau_zero 0.1u tau_sign_low 0.1u tau_sign_high 0.1u tail 0 tail_tau 1u drift 0} $args]
+}
+deck wake_zero_slowest benches/wake.sp wake.spice [wake_params tau_zero 0.2u tau_sign_high 0.15u] {
+    wake_us_zero 1.3816 0.01
+    wake_us_plus 1.0362 0.01
+    wake_us_minus 0.6908 0.01
+    t_us 1.3816 0.01
+    worst_code 0 0
+}
+deck wake_sign_high_slowest benches/wake.sp wake.spice [wake_params tau_sign_high 0.2u tau_sign_low 0.15u] {
+    wake_us_zero 0.6908 0.01
+    wake_us_plus 1.3816 0.01
+    wake_us_minus 1.0362 0.01
+    t_us 1.3816 0.01
+    worst_code 127 0
+}
+deck wake_sign_low_slowest benches/wake.sp wake.spice [wake_params tau_sign_low 0.2u tau_zero 0.15u] {
+    wake_us_zero 1.0362 0.01
+    wake_us_plus 0.6908 0.01
+    wake_us_minus 1.3816 0.01
+    t_us 1.3816 0.01
+    worst_code -127 0
+}
+deck wake_tail benches/wake.sp wake.spice [wake_params tau_zero 30n tau_sign_low 30n tau_sign_high 30n tail 0.003 tail_tau 0.4u] {
+    wake_us_zero 0.4394 0.01
+    wake_us_plus 0.4394 0.01
+    wake_us_minus 0.4394 0.01
+    t_us 0.4394 0.01
+}
+deck wake_drifting benches/wake.sp wake.spice [wake_params drift 20e3] {
+    fails t_us worst_code
+}
+deck wake_never_wakes benches/wake.sp wake.spice [wake_params tau_zero 1] {
+    fails t_us worst_code
+}
+
+# Current bench
+proc current_params {args} {
+    return [dict merge {active 250u powered_down 7n logic_leak 40n logic_absent 3n stop_at 1} $args]
+}
+deck current_enable_low_larger benches/current.sp current.spice [current_params] {
+    active_ua 250 0.5
+    enable_low_na 7 0.1
+    logic_absent_na 3 0.1
+    pd_na 7 0.1
+    logic_na 40 0.5
+}
+deck current_logic_absent_larger benches/current.sp current.spice [current_params powered_down 2n logic_absent 9n] {
+    enable_low_na 2 0.1
+    logic_absent_na 9 0.1
+    pd_na 9 0.1
+}
+deck current_stopped benches/current.sp current.spice [current_params stop_at 30u] {
+    fails active_ua pd_na enable_low_na logic_absent_na logic_na
+}
+
+# Bias bench
+# The bias turns on once vdd passes 0.9 of 3.3 V and pd_n half of vdd, and
+# the tail enters the 5 % band 3.0 tau later: case 1 at 1.9 us, case 2 long
+# before the supply is up, cases 3 and 5 2.5 ns after the release, case 4 at
+# 27.908 us on the way back from the dip.
+proc bias_params {args} {
+    return [dict merge {tau 0.2u vbn_final 4 wobble 0 run_current 22u pd_current 0.3n} $args]
+}
+deck bias_known benches/bias.sp {bias.spice kit.spice} [bias_params] {
+    start_us {0.4992 0 0.6017 0.5075 0.6017} 0.02
+    tail_ua 10.222 0.01
+    unit_ua 0.2222 0.001
+    vbp_ua 2.0 0.01
+    vcasn_mv 12 0.1
+    run_ua 22 0.05
+    ok_us 0.1022 0.03
+    pd_na 0.3 0.01
+}
+deck bias_never_settles benches/bias.sp {bias.spice kit.spice} [bias_params wobble 0.1] {
+    fails start_us
+}
+
+# Noise bench
+# Thermal noise of 1 kohm at the input and of 40 kohm low-passed at 10 kHz
+deck noise_tt benches/noise.sp noise.spice {rnoise 40k bad 0} {
+    en_nv 18.657 0.2
+}
+deck noise_hot benches/noise.sp noise.spice {temp 85 vdd 3.6 vdd_logic 1.32 rnoise 40k bad 0} {
+    en_nv 20.380 0.2
+}
+deck noise_no_operating_point benches/noise.sp noise.spice {rnoise 40k bad 1} {
+    fails en_nv
+}
+
+# Drift bench
+# An offset of +437 uV with a 96 uV LSB rounds to code 5 and leaves -43 uV,
+# one of -610 uV to code 6 and -34 uV. The slopes from 27 C are
+# |linear + 58 square| to 85 C and |linear - 67 square| to -40 C.
+proc drift_params {args} {
+    return [dict merge {vos0 437u lsb 96u drift_linear 2e-6 drift_square 2e-8 bad 0 stuck_above 10} $args]
+}
+deck drift_hot_steeper benches/drift.sp drift.spice [drift_params] {
+    uv_per_c 3.16 0.02
+    room_uv -43 0.5
+}
+deck drift_cold_steeper benches/drift.sp drift.spice [drift_params vos0 -610u drift_square -2e-8] {
+    uv_per_c 3.34 0.02
+    room_uv -34 0.5
+}
+deck drift_no_operating_point benches/drift.sp drift.spice [drift_params bad 1] {
+    fails uv_per_c room_uv
+}
+deck drift_sweep_stops benches/drift.sp drift.spice [drift_params stuck_above 1.00008] {
+    fails uv_per_c room_uv
+}
+
+# Trim step bench
+# With carry errors d16, d32 and d64 on top of the binary weights, the mean
+# LSB is lsb + d64/64, and the step errors are |d16 - d64/64|,
+# |d32 - d16 - d64/64| and |d64 - d32 - d16 - d64/64|.
+set trim_step_first {
+    vos0 200u
+    lsb_low 96u d16_low 12u d32_low -5u d64_low 6.4u
+    lsb_high 90u d16_high 3u d32_high 25u d64_high -12.8u
+    stuck_at_63 0
+}
+set trim_step_second {
+    vos0 200u
+    lsb_low 90u d16_low 3u d32_low 25u d64_low -12.8u
+    lsb_high 96u d16_high 12u d32_high -5u d64_high 6.4u
+    stuck_at_63 0
+}
+deck trim_step_low_sign_first benches/trim_step.sp trim_step.spice $trim_step_first {
+    lsb_plus_uv 96.1 0.05
+    lsb_minus_uv 89.8 0.05
+    error16_plus_uv 11.9 0.05
+    error16_minus_uv 3.2 0.05
+    error32_plus_uv 17.1 0.05
+    error32_minus_uv 22.2 0.05
+    error64_plus_uv 0.7 0.05
+    error64_minus_uv 40.6 0.05
+    step16_uv 11.9 0.05
+    step32_uv 22.2 0.05
+    step64_uv 40.6 0.05
+}
+deck trim_step_high_sign_first benches/trim_step.sp trim_step.spice $trim_step_second {
+    lsb_plus_uv 89.8 0.05
+    lsb_minus_uv 96.1 0.05
+    step16_uv 11.9 0.05
+    step32_uv 22.2 0.05
+    step64_uv 40.6 0.05
+}
+deck trim_step_no_operating_point benches/trim_step.sp trim_step.spice [dict replace $trim_step_first stuck_at_63 1] {
+    fails step16_uv step32_uv step64_uv
+}
+
+# Trim block bench
+# An LSB of 430 nA/16 with the drain bits 4 and 5 off by error4 and error5
+deck trim_carry32_worse benches/trim.sp {trim.spice kit.spice} {unit 430n error4 0.01 error5 -0.002 stuck_at_31 0} {
+    lsb_na 26.895 0.01
+    dnl16_lsb 0.1591 0.002
+    dnl32_lsb -0.2246 0.002
+    carry_dnl_lsb 0.2246 0.002
+}
+deck trim_carry16_worse benches/trim.sp {trim.spice kit.spice} {unit 430n error4 -0.012 error5 -0.004 stuck_at_31 0} {
+    lsb_na 26.807 0.01
+    dnl16_lsb -0.1900 0.002
+    dnl32_lsb 0.0667 0.002
+    carry_dnl_lsb 0.1900 0.002
+}
+deck trim_no_operating_point benches/trim.sp {trim.spice kit.spice} {unit 430n error4 0.01 error5 -0.002 stuck_at_31 1} {
+    fails carry_dnl_lsb dnl16_lsb dnl32_lsb lsb_na
+}
+
+# Pair block bench
+# gm 50 uS into 54 kohm gives 8.63 dB, with the pole at 54 kohm and the
+# stand-in's capacitance plus the bench's 15 fF
+deck pair_fast benches/block/pair.sp {pair.spice kit.spice} {gm 50u rload 54k cload 70f} {
+    a1_db 8.627 0.05
+    pole_mhz 34.67 0.5
+}
+deck pair_slow benches/block/pair.sp {pair.spice kit.spice} {gm 50u rload 54k cload 180f} {
+    a1_db 8.627 0.05
+    pole_mhz 15.11 0.3
+}
+deck pair_no_pole benches/block/pair.sp {pair.spice kit.spice} {gm 50u rload 1k cload 0} {
+    fails pole_mhz a1_db
+}
