@@ -32,12 +32,14 @@ proc begin_case {name} {
     return $::case_dir
 }
 
-# Build a run deck as sign-off does: the title, the corner header ending in
-# the cells, then the deck with the IP's own includes replaced by the stand-in
+# Build a run deck as sign-off does: a comment for the title, the corner
+# header ending in the cells, then the deck with the IP's own includes
+# replaced by the stand-in
 proc write_run_deck {dir bench standin params} {
     set corner [dict merge {temp 27 vdd 3.3 vdd_logic 1.2} $params]
     set lines [split [read_text $::root/$bench] \n]
-    set header [list [lindex $lines 0] ".temp [dict get $corner temp]"]
+    set title "* run at [dict get $corner vdd] V, [dict get $corner temp] C"
+    set header [list $title ".temp [dict get $corner temp]"]
     dict for {name value} $corner {
         if {$name ne "temp"} {
             lappend header ".param $name=$value"

@@ -261,3 +261,47 @@ deck pair_slow benches/block/pair.sp {pair.spice kit.spice} {gm 50u rload 54k cl
 deck pair_no_pole benches/block/pair.sp {pair.spice kit.spice} {gm 50u rload 1k cload 0} {
     fails pole_mhz a1_db
 }
+
+# Cal bench post step
+# Three sigma of white noise e over a window T is 3 e/sqrt(2 T): 20.0 nV/rtHz
+# (23.1 kohm and the 1 kohm reference source at 27 C) gives 37.92 uV, and
+# 20.7 nV/rtHz at 85 C gives 41.43 uV.
+proc cal_noise_setup {params log keep_header dir} {
+    file mkdir $dir/root/benches $dir/root/spice $dir/run
+    file copy $::root/benches/decision_noise.sp $dir/root/benches
+    file copy $::cases_dir/decision_noise.spice $dir/root/spice/islet_analog.spice
+    write_run_deck $dir/run benches/cal.sp cal.spice [cal_params {*}$params]
+    if {!$keep_header} {
+        set deck [string map {".include cells.spice" ".include cells_renamed.spice"} [read_text $dir/run/run.sp]]
+        write_text $dir/run/run.sp $deck
+    }
+    if {$log ne "none"} {
+        write_text $dir/run/run.log $log
+    }
+    set script [file join $::root benches cal_noise.tcl]
+    return [list [list tclsh $script] [list SIGNOFF_DIR $dir/run] $dir/root]
+}
+set cal_log "after_uv = -61\ntransient_uv = 61\nt_us = 13.304\n"
+script cal_noise_known [list cal_noise_setup {rnoise 23.1k bad 0} $cal_log 1] {
+    decision_uv 37.92 1
+    vos_uv 98.92 1
+}
+script cal_noise_hot [list cal_noise_setup {temp 85 vdd 3.6 vdd_logic 1.32 rnoise 23.1k bad 0} "transient_uv = 12.5\n" 1] {
+    decision_uv 41.43 1
+    vos_uv 53.93 1
+}
+script cal_noise_no_operating_point [list cal_noise_setup {rnoise 23.1k bad 1} $cal_log 1] {
+    fails decision_uv vos_uv
+}
+script cal_noise_no_log [list cal_noise_setup {rnoise 23.1k bad 0} none 1] {
+    fails decision_uv vos_uv
+}
+script cal_noise_cut_log [list cal_noise_setup {rnoise 23.1k bad 0} "after_uv = -61\n" 1] {
+    fails decision_uv vos_uv
+}
+script cal_noise_empty_figure [list cal_noise_setup {rnoise 23.1k bad 0} "transient_uv = \nt_us = 13.304\n" 1] {
+    fails decision_uv vos_uv
+}
+script cal_noise_no_header_end [list cal_noise_setup {rnoise 23.1k bad 0} $cal_log 0] {
+    fails decision_uv vos_uv
+}
