@@ -107,6 +107,18 @@ proc judge {name status output expect} {
         if {$status == 0 && [llength $printed] > 0} {
             lappend problems "exit 0 with [join $printed {, }]"
         }
+        if {$status == 0 && [llength $expect] == 1} {
+            lappend problems "exit 0"
+        }
+    } elseif {[lindex $expect 0] in {lines fails_with}} {
+        if {($status == 0) != ([lindex $expect 0] eq "lines")} {
+            lappend problems "exit $status"
+        }
+        foreach pattern [lrange $expect 1 end] {
+            if {![regexp -line $pattern $output]} {
+                lappend problems "no line like '$pattern'"
+            }
+        }
     } else {
         if {$status != 0} {
             lappend problems "exit $status"

@@ -305,3 +305,85 @@ script cal_noise_empty_figure [list cal_noise_setup {rnoise 23.1k bad 0} "transi
 script cal_noise_no_header_end [list cal_noise_setup {rnoise 23.1k bad 0} $cal_log 0] {
     fails decision_uv vos_uv
 }
+
+# Script runs through a replay of signoff sim
+# Each entry of logs is a file name in the replay folder and its text.
+proc replay_setup {script logs dir} {
+    file mkdir $dir/root/scripts $dir/replay
+    file copy $::root/scripts/$script $dir/root/scripts
+    foreach {name text} $logs {
+        write_text $dir/replay/$name $text
+    }
+    set path $::cases_dir/replay:$::env(PATH)
+    return [list [list tclsh $dir/root/scripts/$script] [list PATH $path MEASURE_REPLAY $dir/replay] $dir/root]
+}
+
+# make cal
+set cal_logs {
+    raw.run.log "vos_uv = 71.04\nsigned_uv = 71.04\n"
+    cal.run.log "transient_uv = 27.6\nt_us = 17.12\nafter_uv = -27.6\ncode = 1\nsaturated = 0\n"
+    cal.post.log "decision_uv = 46.7\nvos_uv = 74.3\n"
+}
+script cal_script_known [list replay_setup cal.tcl $cal_logs] {
+    lines
+    {^offset before calibration +71\.0 uV}
+    {^offset after calibration +-27\.6 uV}
+    {^decision noise \(3 sigma\) +46\.7 uV}
+    {^offset figure +74\.3 uV}
+    {^code +\+1 LSB$}
+    {^calibration time +17\.12 us}
+}
+script cal_script_saturated [list replay_setup cal.tcl [dict merge $cal_logs {
+    raw.run.log "vos_uv = 250.3\nsigned_uv = -250.3\n"
+    cal.run.log "transient_uv = 61\nt_us = 13.3\nafter_uv = 61\ncode = -100\nsaturated = 1\n"
+}]] {
+    lines
+    {^offset before calibration +-250\.3 uV}
+    {^offset after calibration +61\.0 uV}
+    {^code +-100 LSB, saturated$}
+}
+script cal_script_cut_log [list replay_setup cal.tcl [dict merge $cal_logs {
+    cal.run.log "transient_uv = 27.6\nt_us = 17.12\nafter_uv = -27.6\n"
+}]] {
+    fails_with {no figure code}
+}
+script cal_script_garbled_figure [list replay_setup cal.tcl [dict merge $cal_logs {
+    cal.run.log "transient_uv = 27.6\nt_us = \nafter_uv = -27.6\ncode = 1\nsaturated = 0\n"
+}]] {
+    fails_with {no figure t_us}
+}
+script cal_script_no_post_log [list replay_setup cal.tcl [dict remove $cal_logs cal.post.log]] {
+    fails_with {post.log is missing}
+}
+script cal_script_run_fails [list replay_setup cal.tcl [dict merge $cal_logs {raw.fails ""}]] {
+    fails_with {the raw run failed}
+}
+
+# make crossings
+set crossing_logs {}
+foreach bench {bias loop preset_loop wake comp ls pair trim} {
+    foreach corner {ss_cold_bcs ff_low_hot_bcs ff_low_hot_wcs ss_low_hot_wcs} {
+        dict set crossing_logs $bench.$corner.out \
+            "$bench $corner: figure_$bench=1.5\nrow ${bench}_row, met on the schematic: 1.5\n"
+    }
+}
+dict set crossing_logs wake.ss_cold_bcs.out \
+    "wake ss_cold_bcs: t_us=2.31\nrow wake, missed on the schematic: 2.31 us (at most 2) at ss_cold_bcs\n"
+script crossings_known [list replay_setup crossings.tcl $crossing_logs] {
+    lines
+    {^bias ss_cold_bcs: figure_bias=1\.5$}
+    {^trim ss_low_hot_wcs: figure_trim=1\.5$}
+    {^wake ss_cold_bcs: t_us=2\.31$}
+    {^    row wake, missed on the schematic: 2\.31 us}
+    {^crossings: every run gave its figures$}
+}
+script crossings_empty_log [list replay_setup crossings.tcl [dict remove $crossing_logs pair.ff_low_hot_wcs.out]] {
+    fails_with
+    {^pair ff_low_hot_wcs: no figures}
+    {^crossings: 1 runs gave no figures$}
+}
+script crossings_wrong_corner [list replay_setup crossings.tcl [dict replace $crossing_logs \
+        ls.ss_cold_bcs.out "ls ff_low_hot_bcs: figure_ls=1.5\n"]] {
+    fails_with
+    {^ls ss_cold_bcs: no figures}
+}
