@@ -15,6 +15,7 @@ proc step {name command} {
     }
 }
 
+step measure [list tclsh tests/measure/run.tcl]
 step records [list tclsh tests/records/run.tcl]
 step logic [list tclsh tests/logic/run.tcl]
 step rules_cases [list tclsh tests/rules.tcl]
