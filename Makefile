@@ -4,7 +4,7 @@ TCLSH ?= tclsh
 PYTHON_EXE ?= python3
 LAYERS = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
-.PHONY: all netlist logic layout rules pictures cal crossings test signoff clean
+.PHONY: all netlist logic layout rules pictures cal crossings flow test signoff clean
 
 all: netlist logic layout
 
@@ -29,6 +29,9 @@ cal: all
 
 crossings: all
 	$(TCLSH) scripts/crossings.tcl
+
+flow:
+	$(TCLSH) scripts/flow.tcl
 
 test: all
 	$(TCLSH) tests/run.tcl

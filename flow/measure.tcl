@@ -30,6 +30,8 @@ puts "unannotated drivers: $unannotated"
 
 report_worst_slack -max -digits 3
 report_worst_slack -min -digits 3
+report_checks -path_delay max -digits 3
+report_checks -path_delay min -digits 3
 
 check_antennas
 

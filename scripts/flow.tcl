@@ -22,7 +22,7 @@ proc report_number {text pattern what} {
         error "$what: expected one line, found $count"
     }
     set value [lindex $found 1]
-    if {![string is double -strict $value]} {
+    if {![regexp {^-?[0-9]+(\.[0-9]+)?$} $value]} {
         error "$what: cannot read '$value' as a number"
     }
     return $value
@@ -50,8 +50,8 @@ proc corner_figures {text} {
 }
 
 # Read the detailed router's final violation count
-# The log gives the count after the last iteration. Its marker report must
-# agree, empty when the count is zero and not empty otherwise.
+# The log gives the count after the last iteration, and its marker report
+# must list exactly as many markers.
 proc route_drc_count {log drc_report} {
     set counts [regexp -all -line -inline -- \
         {^\[INFO DRT-0199\]\s+Number of violations = (\S+)\.$} $log]
@@ -62,9 +62,20 @@ proc route_drc_count {log drc_report} {
     if {![string is integer -strict $count] || $count < 0} {
         error "route log: '$count' is not a count"
     }
-    set markers [regexp -all -line -- {\S} $drc_report]
-    if {($count == 0) != ($markers == 0)} {
-        error "route log gives $count violations, but the marker report disagrees"
+
+    set markers 0
+    foreach line [split $drc_report \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {[string match "violation type: *" $line]} {
+            incr markers
+        } elseif {$markers == 0 || ![string is space [string index $line 0]]} {
+            error "marker report: cannot read '$line'"
+        }
+    }
+    if {$markers != $count} {
+        error "route log gives $count violations, the marker report $markers"
     }
     return $count
 }

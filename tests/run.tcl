@@ -17,6 +17,7 @@ proc step {name command} {
 
 step logic [list tclsh tests/logic/run.tcl]
 step rules_cases [list tclsh tests/rules.tcl]
+step flow_cases [list tclsh tests/flow/run.tcl]
 step rules [list tclsh scripts/rules.tcl build/layout/islet_pair.gds build/layout/islet_trim.gds]
 
 # Sign-off runs whole on every configuration whatever the own tests found, the whole IP's last
