@@ -33,6 +33,11 @@ report_worst_slack -min -digits 3
 report_checks -path_delay max -digits 3
 report_checks -path_delay min -digits 3
 
+# Report the Liberty limits
+puts "max slew violations: [sta::max_slew_violation_count]"
+puts "max capacitance violations: [sta::max_capacitance_violation_count]"
+puts "max fanout violations: [sta::max_fanout_violation_count]"
+
 check_antennas
 
 # Count signal nets with pins but no wire
