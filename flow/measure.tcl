@@ -34,9 +34,14 @@ report_checks -path_delay max -digits 3
 report_checks -path_delay min -digits 3
 
 # Report the Liberty limits
-puts "max slew violations: [sta::max_slew_violation_count]"
-puts "max capacitance violations: [sta::max_capacitance_violation_count]"
-puts "max fanout violations: [sta::max_fanout_violation_count]"
+with_output_to_variable limits {
+  report_check_types -max_slew -max_capacitance -max_fanout -violators
+}
+if {[string trim $limits] eq ""} {
+  puts "Liberty limits: no violators"
+} else {
+  puts $limits
+}
 
 check_antennas
 
