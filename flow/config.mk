@@ -12,8 +12,7 @@ export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(ISLET_FLOW)/islet_ctrl.sdc
 
 # Floorplan
-# The platform's power ring needs the 17.5 um core margin, which sets most
-# of the die.
+# The core margin of 17.5 um holds the platform's power ring.
 export DIE_AREA = 0 0 140 140
 export CORE_AREA = 17.5 17.5 122.5 122.5
 export PLACE_DENSITY = 0.55
@@ -36,5 +35,6 @@ export MAKE_TRACKS = $(ISLET_FLOW)/make_tracks.tcl
 export FASTROUTE_TCL = $(ISLET_FLOW)/fastroute.tcl
 
 # Fill
-# Decap cells placed as fill break the detailed router's rules.
+# Decap cells are left out, as fill goes in after detailed routing and they
+# are only clean when placed before it.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

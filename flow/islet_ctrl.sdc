@@ -28,8 +28,9 @@ set_output_delay -min 0 -clock clk [all_outputs]
 
 # Asynchronous inputs
 # rst_n and en clear registers and gate outputs with no clock edge, and
-# bias_ok enters a two-stage synchroniser. They are bounded to half a period
-# and have no hold or removal check, as no edge of clk can be relied on.
+# bias_ok enters a two-stage synchroniser. Their arrival is not tied to clk,
+# so they have no hold or removal check. A bound of half a period from a zero
+# input delay takes the place of a false path.
 set async_inputs [get_ports {rst_n en bias_ok}]
 set_input_delay 0 -clock clk $async_inputs
 set_max_delay [expr {$clk_period / 2}] -ignore_clock_latency -from $async_inputs
