@@ -6,7 +6,7 @@ CORNER ?= tt
 SAMPLE ?= 0
 LAYERS = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
-.PHONY: all netlist logic layout rules pictures cal crossings records datasheet test signoff clean
+.PHONY: all netlist logic layout rules pictures cal crossings records datasheet flow test signoff clean
 
 all: netlist logic layout
 
@@ -37,6 +37,9 @@ records: all
 
 datasheet: all
 	$(TCLSH) scripts/datasheet.tcl
+
+flow:
+	$(TCLSH) scripts/flow.tcl
 
 test: all
 	$(TCLSH) tests/run.tcl

@@ -19,6 +19,7 @@ step measure [list tclsh tests/measure/run.tcl]
 step records [list tclsh tests/records/run.tcl]
 step logic [list tclsh tests/logic/run.tcl]
 step rules_cases [list tclsh tests/rules.tcl]
+step flow_cases [list tclsh tests/flow/run.tcl]
 step rules [list tclsh scripts/rules.tcl build/layout/islet_pair.gds build/layout/islet_trim.gds]
 
 # Sign-off runs whole on every configuration whatever the own tests found, the whole IP's last
