@@ -63,6 +63,13 @@ Xload_z cmp_zy cmp_z vlog_aux 0 sg13g2_inv_2
 save v(vdd_c) v(vlog_c) v(strobe) v(cal) v(cmp) v(inp) v(inn) v(srcp) v(cm) i(vdd_c) i(vlog_c) i(vkp) i(vkn) v(cmp_z) i(vdd_z) i(vlog_z)
 tran 0.1n 46u 0 1n
 
+* Print no figure from a transient that stopped early
+let tend = time[length(time) - 1]
+if tend lt 45.999u
+  echo "comp: the transient stopped at $&tend s"
+  quit 1
+end
+
 * Read back the supplies
 meas tran vdd_level find v(vdd_c) at=1u
 meas tran logic_level find v(vlog_c) at=1u
@@ -132,7 +139,8 @@ meas tran i_off1_lv avg i(vlog_c) from=1u to=2.9u
 meas tran i_off2_hv avg i(vdd_c) from=44u to=46u
 meas tran i_off2_lv avg i(vlog_c) from=44u to=46u
 let i_on_ua = -1e6 * (i_on_hv + i_on_lv)
-let i_off_na = -1e9 * max(i_off1_hv + i_off1_lv, i_off2_hv + i_off2_lv)
+* The supply currents are negative, so the larger of the two is the min
+let i_off_na = -1e9 * min(i_off1_hv + i_off1_lv, i_off2_hv + i_off2_lv)
 echo "i_on_ua = $&i_on_ua"
 echo "i_off_na = $&i_off_na"
 meas tran i_z_hv avg i(vdd_z) from=1u to=46u

@@ -34,6 +34,13 @@ save v(vdd_f) v(vlog_f) v(in_f) v(out_f) v(outb_f) i(vdd_f) i(vlog_f)
 + v(vdd_r1) v(out_r1) v(outb_r1) i(vdd_r1) v(vdd_r2) v(out_r2) v(outb_r2) i(vdd_r2)
 tran 1n 3m 0 1u
 
+* Print no figure from a transient that stopped early
+let tend = time[length(time) - 1]
+if tend lt 2.99999m
+  echo "ls: the transient stopped at $&tend s"
+  quit 1
+end
+
 * Read back the supplies
 meas tran vdd_level find v(vdd_f) at=0.5u
 meas tran logic_level find v(vlog_f) at=0.5u

@@ -262,6 +262,78 @@ deck pair_no_pole benches/block/pair.sp {pair.spice kit.spice} {gm 50u rload 1k 
     fails pole_mhz a1_db
 }
 
+# Comparator block bench
+# A decision crosses half of vdd_logic 0.069 ns after its delay, from the
+# latch's time constant of 0.1 ns. The ramp reaches +2.3 mV between the
+# strobes at 27.8 us and 28.2 us and reads +2.75 mV at the second, and
+# -3.1 mV between 23.4 us and 23.8 us, reading -2.75 mV. A kick of charge q
+# peaks at q/(3 ns e) through the 1 kohm source.
+proc ls_params {args} {
+    return [dict merge {
+        delay_out_rise 1n delay_out_fall 1n delay_outb_rise 1n delay_outb_fall 1n
+        out_low 0 out_high_loss 0 outb_low 0 outb_high_loss 0
+        default_kick 0 default_creep 0 default_sag 0 default_sag_creep 0
+        high_hv 0 low_hv 0 high_lv 0 low_lv 0 default_hv 0 stuck 0 stop_at 1
+    } $args]
+}
+proc comp_params {args} {
+    return [ls_params {*}[dict merge {
+        vos 2.3m delay_small 6n delay_large 2.5n fall_extra -1.5n invert_large 0
+        kick_p 20f kick_n 40f off_before 0.15 off_after 0.05 off_vbp0 0.1
+        on_hv 9u on_lv 1.5u off_before_hv 2n off_after_hv 0.5n off_vbp0_hv 4n off_lv 0.3n
+    } $args]]
+}
+set comp_cells {comp.spice ls.spice kit.spice}
+deck comp_rise_slower benches/block/comp.sp $comp_cells [comp_params] {
+    cmp_pos 1 0
+    cmp_neg 0 0
+    cmp_pos100 1 0
+    cmp_neg100 0 0
+    t_decide_ns 6.07 0.1
+    t_decide100_ns 2.57 0.1
+    cmp_off_v 0.15 0.001
+    offset_mv 2.76 0.05
+    kick_inn_mv 4.905 0.2
+    kick_fc 20 0.5
+    i_on_ua 10.5 0.01
+    i_off_na 2.3 0.01
+    i_off_vbp0_na 4.3 0.01
+}
+deck comp_fall_slower benches/block/comp.sp $comp_cells \
+        [comp_params vos -3.1m fall_extra 2n kick_p 50f kick_n 10f off_before 0.05 off_after 0.2 \
+            off_before_hv 0.5n off_after_hv 3n] {
+    cmp_pos 1 0
+    cmp_neg 0 0
+    t_decide_ns 8.07 0.1
+    t_decide100_ns 4.57 0.1
+    cmp_off_v 0.2 0.001
+    offset_mv -2.74 0.05
+    kick_inn_mv 1.226 0.1
+    kick_fc 50 1
+    i_off_na 3.3 0.01
+}
+deck comp_vbp0_worst_wrong_at_5mv benches/block/comp.sp $comp_cells \
+        [comp_params vos 7m invert_large 1 off_vbp0 0.3] {
+    cmp_pos 0 0
+    cmp_neg 0 0
+    cmp_pos100 0 0
+    cmp_neg100 1 0
+    cmp_off_v 0.3 0.001
+}
+deck comp_reads_one_at_minus_5mv benches/block/comp.sp $comp_cells [comp_params vos -7m] {
+    cmp_pos 1 0
+    cmp_neg 2 0
+    cmp_pos100 1 0
+    cmp_neg100 0 0
+}
+deck comp_never_decides benches/block/comp.sp $comp_cells [comp_params delay_small 1 delay_large 1] {
+    fails t_decide_ns t_decide100_ns offset_mv
+}
+deck comp_stopped benches/block/comp.sp $comp_cells [comp_params stop_at 30u] {
+    fails cmp_pos cmp_neg cmp_pos100 cmp_neg100 t_decide_ns t_decide100_ns cmp_off_v offset_mv
+    kick_inn_mv kick_fc i_on_ua i_off_na i_off_vbp0_na
+}
+
 # Cal bench post step
 # Three sigma of white noise e over a window T is 3 e/sqrt(2 T): 20.0 nV/rtHz
 # (23.1 kohm and the 1 kohm reference source at 27 C) gives 37.92 uV, and
