@@ -334,6 +334,63 @@ deck comp_stopped benches/block/comp.sp $comp_cells [comp_params stop_at 30u] {
     kick_inn_mv kick_fc i_on_ua i_off_na i_off_vbp0_na
 }
 
+# Level shifter block bench
+# Each edge crosses half of vdd after its own delay. With vdd_logic down,
+# out follows the fast ramp's 3.3 V/us times default_kick, and the sag of
+# outb reads 0.6065 of default_sag at 10 us, where the fast ramp's window
+# starts, which the run reads at its first time point, 0.3 us later.
+deck ls_out_edges_slower benches/block/ls.sp {ls.spice kit.spice} \
+        [ls_params delay_out_rise 3n delay_outb_fall 2n delay_out_fall 1.5n delay_outb_rise 4n \
+            high_hv 3n high_lv 1n low_hv 0.5n low_lv 0.5n] {
+    rise_ns 3.0 0.05
+    fall_ns 4.0 0.05
+    skew_ns 2.5 0.05
+    swing_loss_mv 0 0.01
+    static_high_na 4 0.01
+    static_low_na 1 0.01
+    static_na 4 0.01
+    default_out_v 0 0.001
+    default_outb_drop_v 0 0.001
+    default_out_end_v 0 0.001
+    static_default_na 0 0.01
+}
+deck ls_outb_edges_slower benches/block/ls.sp {ls.spice kit.spice} \
+        [ls_params delay_out_rise 2n delay_outb_fall 3.5n delay_out_fall 2.5n delay_outb_rise 2n \
+            high_hv 1n high_lv 0.5n low_hv 5n low_lv 1n default_hv 7n] {
+    rise_ns 3.5 0.05
+    fall_ns 2.5 0.05
+    skew_ns 1.5 0.05
+    static_high_na 1.5 0.01
+    static_low_na 6 0.01
+    static_na 6 0.01
+    static_default_na 7 0.01
+}
+deck ls_out_high_loss_largest benches/block/ls.sp {ls.spice kit.spice} \
+        [ls_params out_high_loss 40m outb_low 10m out_low 20m outb_high_loss 30m] {
+    swing_loss_mv 40 0.1
+}
+deck ls_outb_low_largest benches/block/ls.sp {ls.spice kit.spice} \
+        [ls_params out_high_loss 10m outb_low 35m out_low 20m outb_high_loss 5m] {
+    swing_loss_mv 35 0.1
+}
+deck ls_fast_ramp_worse benches/block/ls.sp {ls.spice kit.spice} [ls_params default_kick 1e-7 default_sag 0.2] {
+    default_out_v 0.33 0.005
+    default_outb_drop_v 0.1213 0.004
+    default_out_end_v 0 0.001
+}
+deck ls_slow_ramp_worse benches/block/ls.sp {ls.spice kit.spice} [ls_params default_creep 100 default_sag_creep 50] {
+    default_out_v 0.3 0.002
+    default_outb_drop_v 0.15 0.002
+    default_out_end_v 0.3 0.002
+}
+deck ls_stuck_low benches/block/ls.sp {ls.spice kit.spice} [ls_params stuck 1] {
+    fails rise_ns fall_ns skew_ns
+}
+deck ls_stopped benches/block/ls.sp {ls.spice kit.spice} [ls_params stop_at 0.5m] {
+    fails rise_ns fall_ns skew_ns swing_loss_mv static_high_na static_low_na static_na
+    default_out_v default_outb_drop_v default_out_end_v static_default_na
+}
+
 # Cal bench post step
 # Three sigma of white noise e over a window T is 3 e/sqrt(2 T): 20.0 nV/rtHz
 # (23.1 kohm and the 1 kohm reference source at 27 C) gives 37.92 uV, and

@@ -2,7 +2,7 @@
 * With vdd_logic up, out follows in and outb its inverse, each edge an
 * exponential that crosses half way after its own delay. out swings from
 * out_low to vdd less out_high_loss, outb from outb_low to vdd less
-* outb_high_loss. With vdd_logic down, out is ddt(vdd) times default_kick
+* outb_high_loss. With vdd_logic down, out is the slope of vdd times default_kick
 * plus default_creep per second, and outb sags by default_sag, decaying
 * with 20 us, plus default_sag_creep per second. stuck set holds out low.
 * After stop_at the node stuck has no solution, which stops the transient.
@@ -13,8 +13,10 @@ Bstate vss state I = 1p*(v(up) - v(state))*(v(up) > v(state) ? 0.693147/delay_ou
 Cstate state vss 1p
 Bstate_b vss state_b I = 1p*(1 - v(up) - v(state_b))*(1 - v(up) > v(state_b) ? 0.693147/delay_outb_rise : 0.693147/delay_outb_fall)
 Cstate_b state_b vss 1p
+Cslew vdd slew {max(default_kick, 1e-18)}
+Rslew slew vss 1
 Bout out vss V = out_low + (v(vdd) - out_high_loss - out_low)*v(state)
-+ + (1 - v(logic_up))*(default_kick*ddt(v(vdd)) + default_creep*time)
++ + (1 - v(logic_up))*(v(slew) + default_creep*time)
 Boutb outb vss V = outb_low + (v(vdd) - outb_high_loss - outb_low)*v(state_b)
 + - (1 - v(logic_up))*(default_sag*exp(-time/20u) + default_sag_creep*time)
 Bsupply vdd vss I = v(logic_up) > 0.5 ? (v(up) > 0.5 ? high_hv : low_hv) : default_hv
