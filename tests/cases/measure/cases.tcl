@@ -336,9 +336,9 @@ deck comp_stopped benches/block/comp.sp $comp_cells [comp_params stop_at 30u] {
 
 # Level shifter block bench
 # Each edge crosses half of vdd after its own delay. With vdd_logic down,
-# out follows the fast ramp's 3.3 V/us times default_kick, and the sag of
-# outb reads 0.6065 of default_sag at 10 us, where the fast ramp's window
-# starts, which the run reads at its first time point, 0.3 us later.
+# out follows the fast ramp's 3.3 V/us times default_kick. The sag of outb
+# is 0.6065 of default_sag at 10 us, where the fast ramp's window starts,
+# and the first time point after it falls about 0.3 us later.
 deck ls_out_edges_slower benches/block/ls.sp {ls.spice kit.spice} \
         [ls_params delay_out_rise 3n delay_outb_fall 2n delay_out_fall 1.5n delay_outb_rise 4n \
             high_hv 3n high_lv 1n low_hv 0.5n low_lv 0.5n] {
