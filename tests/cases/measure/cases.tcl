@@ -137,9 +137,13 @@ deck current_stopped benches/current.sp current.spice [current_params stop_at 30
 # The bias turns on once vdd passes 0.9 of 3.3 V and pd_n half of vdd, and
 # the tail enters the 5 % band 3.0 tau later: case 1 at 1.9 us, case 2 long
 # before the supply is up, cases 3 and 5 2.5 ns after the release, case 4 at
-# 27.908 us on the way back from the dip.
+# 27.908 us on the way back from the dip. A flag that rises at 0.9 of the
+# final vbn does so ln(2) tau, 0.139 us, before the tail settles.
 proc bias_params {args} {
-    return [dict merge {tau 0.2u vbn_final 4 wobble 0 run_current 22u pd_current 0.3n} $args]
+    return [dict merge {
+        tau 0.2u vbn_final 4 wobble 0 run_current 22u pd_current 0.3n ok_fraction 0.97
+        novdd_level 0 dip_level 0 pd_vbn_level 0 pd_vcasn_drop 0 pd_vbp_drop 0 stop_at 1
+    } $args]
 }
 deck bias_known benches/bias.sp {bias.spice kit.spice} [bias_params] {
     start_us {0.4992 0 0.6017 0.5075 0.6017} 0.02
@@ -150,6 +154,29 @@ deck bias_known benches/bias.sp {bias.spice kit.spice} [bias_params] {
     run_ua 22 0.05
     ok_us 0.1022 0.03
     pd_na 0.3 0.01
+    ok_early_v {0 0 0 0 0} 0.01
+    ok_novdd_v 0 0.01
+    dip_ok_v 0 0.01
+    pd_vbn_mv 0 0.1
+    pd_vcasn_mv 1992 0.5
+    pd_vbp_mv 0 0.1
+}
+deck bias_flag_early benches/bias.sp {bias.spice kit.spice} \
+        [bias_params ok_fraction 0.9 novdd_level 0.5 dip_level 0.25] {
+    start_us {0.4992 0 0.6017 0.5075 0.6017} 0.02
+    ok_early_v {1.2 0 1.2 1.2 1.2} 0.01
+    ok_novdd_v 0.6 0.01
+    dip_ok_v 0.3 0.01
+    ok_us -0.139 0.03
+}
+deck bias_power_down_levels benches/bias.sp {bias.spice kit.spice} \
+        [bias_params pd_vbn_level 35m pd_vcasn_drop 0.5 pd_vbp_drop 0.15] {
+    pd_vbn_mv 35 0.1
+    pd_vcasn_mv 1492 0.5
+    pd_vbp_mv 150 0.1
+}
+deck bias_stopped benches/bias.sp {bias.spice kit.spice} [bias_params stop_at 30u] {
+    fails dip_ok_v ok_us pd_vbn_mv pd_vcasn_mv pd_vbp_mv
 }
 deck bias_never_settles benches/bias.sp {bias.spice kit.spice} [bias_params wobble 0.1] {
     fails start_us
