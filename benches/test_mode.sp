@@ -61,6 +61,13 @@ if first_end le 0 or test_rise le first_end or second_start le test_rise or seco
 end
 let restart_us = (second_start - test_rise)*1e6
 
+* Quit when the ninth slot of sdo or the code read falls past the run
+* A find beyond the end fails and keeps the slot before it.
+if second_end + 2.25u gt 41.9u
+  echo "test_mode: the calibration that test started ended too late to read sdo"
+  quit 1
+end
+
 * Code held by the trim after the second calibration
 let magnitude = 0
 let weight = 1

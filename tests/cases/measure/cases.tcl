@@ -418,6 +418,68 @@ deck ls_stopped benches/block/ls.sp {ls.spice kit.spice} [ls_params stop_at 0.5m
     default_out_v default_outb_drop_v default_out_end_v static_default_na
 }
 
+# Test-mode bench
+# test crosses half of vdd_logic at 21.051 us and cal 5 ns into its rise.
+# sdo shifts the sign first, then the magnitude from its MSB, and is low in
+# the ninth slot.
+proc shift_params {code args} {
+    set magnitude [expr {abs($code)}]
+    set params [dict merge {restart 1 restart_at 21.6u cal_end 38.6u sdo_delay 0 stop_at 1} \
+        [code_bits $magnitude]]
+    dict set params sign_bit [expr {$code > 0}]
+    dict set params slot0 [expr {$code > 0}]
+    for {set slot 1} {$slot < 8} {incr slot} {
+        dict set params slot$slot [expr {($magnitude >> (7 - $slot)) & 1}]
+    }
+    dict set params slot8 0
+    return [dict merge $params $args]
+}
+deck test_mode_positive benches/test_mode.sp test_mode.spice [shift_params 83] {
+    restart_us 0.554 0.005
+    code 83 0
+    sdo_code 83 0
+    mismatch_bits 0 0
+}
+deck test_mode_negative benches/test_mode.sp test_mode.spice [shift_params -45] {
+    restart_us 0.554 0.005
+    code -45 0
+    sdo_code -45 0
+    mismatch_bits 0 0
+}
+# Bit 3 of 83 shifted out as 1 reads 91
+deck test_mode_one_bit_wrong benches/test_mode.sp test_mode.spice [shift_params 83 slot4 1] {
+    code 83 0
+    sdo_code 91 0
+    mismatch_bits 1 0
+}
+# One cycle late, 83 reads as sign 0 and magnitude 1101001 with bit 0 of
+# the code still high in the ninth slot: the sign, four magnitude bits and
+# the ninth slot differ.
+deck test_mode_one_cycle_late benches/test_mode.sp test_mode.spice [shift_params 83 sdo_delay 250n] {
+    code 83 0
+    sdo_code -105 0
+    mismatch_bits 6 0
+}
+deck test_mode_sign_inverted benches/test_mode.sp test_mode.spice [shift_params -45 slot0 1] {
+    code -45 0
+    sdo_code 45 0
+    mismatch_bits 1 0
+}
+deck test_mode_no_second_calibration benches/test_mode.sp test_mode.spice [shift_params 83 restart 0] {
+    fails restart_us code sdo_code mismatch_bits
+}
+deck test_mode_calibration_before_test benches/test_mode.sp test_mode.spice [shift_params 83 restart_at 20.5u] {
+    fails restart_us code sdo_code mismatch_bits
+}
+deck test_mode_stopped benches/test_mode.sp test_mode.spice [shift_params 83 stop_at 39u] {
+    fails restart_us code sdo_code mismatch_bits
+}
+# A calibration that ends at 40.5 us leaves the last three slots past the
+# end of the run, and code 80 has zeros there.
+deck test_mode_shift_past_end benches/test_mode.sp test_mode.spice [shift_params 80 cal_end 40.5u] {
+    fails mismatch_bits sdo_code
+}
+
 # Cal bench post step
 # Three sigma of white noise e over a window T is 3 e/sqrt(2 T): 20.0 nV/rtHz
 # (23.1 kohm and the 1 kohm reference source at 27 C) gives 37.92 uV, and
