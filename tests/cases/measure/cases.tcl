@@ -294,7 +294,7 @@ deck pair_no_pole benches/block/pair.sp {pair.spice kit.spice} {gm 50u rload 1k 
 # latch's time constant of 0.1 ns. The ramp reaches +2.3 mV between the
 # strobes at 27.8 us and 28.2 us and reads +2.75 mV at the second, and
 # -3.1 mV between 23.4 us and 23.8 us, reading -2.75 mV. A kick of charge q
-# peaks at q/(3 ns e) through the 1 kohm source.
+# moves its input by 1 kohm times q/(3 ns e) at its peak.
 proc ls_params {args} {
     return [dict merge {
         delay_out_rise 1n delay_out_fall 1n delay_outb_rise 1n delay_outb_fall 1n
