@@ -137,9 +137,13 @@ deck current_stopped benches/current.sp current.spice [current_params stop_at 30
 # The bias turns on once vdd passes 0.9 of 3.3 V and pd_n half of vdd, and
 # the tail enters the 5 % band 3.0 tau later: case 1 at 1.9 us, case 2 long
 # before the supply is up, cases 3 and 5 2.5 ns after the release, case 4 at
-# 27.908 us on the way back from the dip.
+# 27.908 us on the way back from the dip. A flag that rises at 0.9 of the
+# final vbn does so ln(2) tau, 0.139 us, before the tail settles.
 proc bias_params {args} {
-    return [dict merge {tau 0.2u vbn_final 4 wobble 0 run_current 22u pd_current 0.3n} $args]
+    return [dict merge {
+        tau 0.2u vbn_final 4 wobble 0 run_current 22u pd_current 0.3n ok_fraction 0.97
+        novdd_level 0 dip_level 0 pd_vbn_level 0 pd_vcasn_drop 0 pd_vbp_drop 0 stop_at 1
+    } $args]
 }
 deck bias_known benches/bias.sp {bias.spice kit.spice} [bias_params] {
     start_us {0.4992 0 0.6017 0.5075 0.6017} 0.02
@@ -150,6 +154,29 @@ deck bias_known benches/bias.sp {bias.spice kit.spice} [bias_params] {
     run_ua 22 0.05
     ok_us 0.1022 0.03
     pd_na 0.3 0.01
+    ok_early_v {0 0 0 0 0} 0.01
+    ok_novdd_v 0 0.01
+    dip_ok_v 0 0.01
+    pd_vbn_mv 0 0.1
+    pd_vcasn_mv 1992 0.5
+    pd_vbp_mv 0 0.1
+}
+deck bias_flag_early benches/bias.sp {bias.spice kit.spice} \
+        [bias_params ok_fraction 0.9 novdd_level 0.5 dip_level 0.25] {
+    start_us {0.4992 0 0.6017 0.5075 0.6017} 0.02
+    ok_early_v {1.2 0 1.2 1.2 1.2} 0.01
+    ok_novdd_v 0.6 0.01
+    dip_ok_v 0.3 0.01
+    ok_us -0.139 0.03
+}
+deck bias_power_down_levels benches/bias.sp {bias.spice kit.spice} \
+        [bias_params pd_vbn_level 35m pd_vcasn_drop 0.5 pd_vbp_drop 0.15] {
+    pd_vbn_mv 35 0.1
+    pd_vcasn_mv 1492 0.5
+    pd_vbp_mv 150 0.1
+}
+deck bias_stopped benches/bias.sp {bias.spice kit.spice} [bias_params stop_at 30u] {
+    fails dip_ok_v ok_us pd_vbn_mv pd_vcasn_mv pd_vbp_mv
 }
 deck bias_never_settles benches/bias.sp {bias.spice kit.spice} [bias_params wobble 0.1] {
     fails start_us
@@ -260,6 +287,197 @@ deck pair_slow benches/block/pair.sp {pair.spice kit.spice} {gm 50u rload 54k cl
 }
 deck pair_no_pole benches/block/pair.sp {pair.spice kit.spice} {gm 50u rload 1k cload 0} {
     fails pole_mhz a1_db
+}
+
+# Comparator block bench
+# A decision crosses half of vdd_logic 0.069 ns after its delay, from the
+# latch's time constant of 0.1 ns. The ramp reaches +2.3 mV between the
+# strobes at 27.8 us and 28.2 us and reads +2.75 mV at the second, and
+# -3.1 mV between 23.4 us and 23.8 us, reading -2.75 mV. A kick of charge q
+# moves its input by 1 kohm times q/(3 ns e) at its peak.
+proc ls_params {args} {
+    return [dict merge {
+        delay_out_rise 1n delay_out_fall 1n delay_outb_rise 1n delay_outb_fall 1n
+        out_low 0 out_high_loss 0 outb_low 0 outb_high_loss 0
+        default_kick 0 default_creep 0 default_sag 0 default_sag_creep 0
+        high_hv 0 low_hv 0 high_lv 0 low_lv 0 default_hv 0 stuck 0 stop_at 1
+    } $args]
+}
+proc comp_params {args} {
+    return [ls_params {*}[dict merge {
+        vos 2.3m delay_small 6n delay_large 2.5n fall_extra -1.5n invert_large 0
+        kick_p 20f kick_n 40f off_before 0.15 off_after 0.05 off_vbp0 0.1
+        on_hv 9u on_lv 1.5u off_before_hv 2n off_after_hv 0.5n off_vbp0_hv 4n off_lv 0.3n
+    } $args]]
+}
+set comp_cells {comp.spice ls.spice kit.spice}
+deck comp_rise_slower benches/block/comp.sp $comp_cells [comp_params] {
+    cmp_pos 1 0
+    cmp_neg 0 0
+    cmp_pos100 1 0
+    cmp_neg100 0 0
+    t_decide_ns 6.07 0.1
+    t_decide100_ns 2.57 0.1
+    cmp_off_v 0.15 0.001
+    offset_mv 2.76 0.05
+    kick_inn_mv 4.905 0.2
+    kick_fc 20 0.5
+    i_on_ua 10.5 0.01
+    i_off_na 2.3 0.01
+    i_off_vbp0_na 4.3 0.01
+}
+deck comp_fall_slower benches/block/comp.sp $comp_cells \
+        [comp_params vos -3.1m fall_extra 2n kick_p 50f kick_n 10f off_before 0.05 off_after 0.2 \
+            off_before_hv 0.5n off_after_hv 3n] {
+    cmp_pos 1 0
+    cmp_neg 0 0
+    t_decide_ns 8.07 0.1
+    t_decide100_ns 4.57 0.1
+    cmp_off_v 0.2 0.001
+    offset_mv -2.74 0.05
+    kick_inn_mv 1.226 0.1
+    kick_fc 50 1
+    i_off_na 3.3 0.01
+}
+deck comp_vbp0_worst_wrong_at_5mv benches/block/comp.sp $comp_cells \
+        [comp_params vos 7m invert_large 1 off_vbp0 0.3] {
+    cmp_pos 0 0
+    cmp_neg 0 0
+    cmp_pos100 0 0
+    cmp_neg100 1 0
+    cmp_off_v 0.3 0.001
+}
+deck comp_reads_one_at_minus_5mv benches/block/comp.sp $comp_cells [comp_params vos -7m] {
+    cmp_pos 1 0
+    cmp_neg 2 0
+    cmp_pos100 1 0
+    cmp_neg100 0 0
+}
+deck comp_never_decides benches/block/comp.sp $comp_cells [comp_params delay_small 1 delay_large 1] {
+    fails t_decide_ns t_decide100_ns offset_mv
+}
+deck comp_stopped benches/block/comp.sp $comp_cells [comp_params stop_at 30u] {
+    fails cmp_pos cmp_neg cmp_pos100 cmp_neg100 t_decide_ns t_decide100_ns cmp_off_v offset_mv
+    kick_inn_mv kick_fc i_on_ua i_off_na i_off_vbp0_na
+}
+
+# Level shifter block bench
+# Each edge crosses half of vdd after its own delay. With vdd_logic down,
+# out follows the fast ramp's 3.3 V/us times default_kick. The sag of outb
+# is 0.6065 of default_sag at 10 us, where the fast ramp's window starts,
+# and the first time point after it falls about 0.3 us later.
+deck ls_out_edges_slower benches/block/ls.sp {ls.spice kit.spice} \
+        [ls_params delay_out_rise 3n delay_outb_fall 2n delay_out_fall 1.5n delay_outb_rise 4n \
+            high_hv 3n high_lv 1n low_hv 0.5n low_lv 0.5n] {
+    rise_ns 3.0 0.05
+    fall_ns 4.0 0.05
+    skew_ns 2.5 0.05
+    swing_loss_mv 0 0.01
+    static_high_na 4 0.01
+    static_low_na 1 0.01
+    static_na 4 0.01
+    default_out_v 0 0.001
+    default_outb_drop_v 0 0.001
+    default_out_end_v 0 0.001
+    static_default_na 0 0.01
+}
+deck ls_outb_edges_slower benches/block/ls.sp {ls.spice kit.spice} \
+        [ls_params delay_out_rise 2n delay_outb_fall 3.5n delay_out_fall 2.5n delay_outb_rise 2n \
+            high_hv 1n high_lv 0.5n low_hv 5n low_lv 1n default_hv 7n] {
+    rise_ns 3.5 0.05
+    fall_ns 2.5 0.05
+    skew_ns 1.5 0.05
+    static_high_na 1.5 0.01
+    static_low_na 6 0.01
+    static_na 6 0.01
+    static_default_na 7 0.01
+}
+deck ls_out_high_loss_largest benches/block/ls.sp {ls.spice kit.spice} \
+        [ls_params out_high_loss 40m outb_low 10m out_low 20m outb_high_loss 30m] {
+    swing_loss_mv 40 0.1
+}
+deck ls_outb_low_largest benches/block/ls.sp {ls.spice kit.spice} \
+        [ls_params out_high_loss 10m outb_low 35m out_low 20m outb_high_loss 5m] {
+    swing_loss_mv 35 0.1
+}
+deck ls_fast_ramp_worse benches/block/ls.sp {ls.spice kit.spice} [ls_params default_kick 1e-7 default_sag 0.2] {
+    default_out_v 0.33 0.005
+    default_outb_drop_v 0.1213 0.004
+    default_out_end_v 0 0.001
+}
+deck ls_slow_ramp_worse benches/block/ls.sp {ls.spice kit.spice} [ls_params default_creep 100 default_sag_creep 50] {
+    default_out_v 0.3 0.002
+    default_outb_drop_v 0.15 0.002
+    default_out_end_v 0.3 0.002
+}
+deck ls_stuck_low benches/block/ls.sp {ls.spice kit.spice} [ls_params stuck 1] {
+    fails rise_ns fall_ns skew_ns
+}
+deck ls_stopped benches/block/ls.sp {ls.spice kit.spice} [ls_params stop_at 0.5m] {
+    fails rise_ns fall_ns skew_ns swing_loss_mv static_high_na static_low_na static_na
+    default_out_v default_outb_drop_v default_out_end_v static_default_na
+}
+
+# Test-mode bench
+# test crosses half of vdd_logic at 21.051 us and cal 5 ns into its rise.
+# sdo shifts the sign first, then the magnitude from its MSB, and is low in
+# the ninth slot.
+proc shift_params {code args} {
+    set magnitude [expr {abs($code)}]
+    set params [dict merge {restart 1 restart_at 21.6u cal_end 38.6u sdo_delay 0 stop_at 1} \
+        [code_bits $magnitude]]
+    dict set params sign_bit [expr {$code > 0}]
+    dict set params slot0 [expr {$code > 0}]
+    for {set slot 1} {$slot < 8} {incr slot} {
+        dict set params slot$slot [expr {($magnitude >> (7 - $slot)) & 1}]
+    }
+    dict set params slot8 0
+    return [dict merge $params $args]
+}
+deck test_mode_positive benches/test_mode.sp test_mode.spice [shift_params 83] {
+    restart_us 0.554 0.005
+    code 83 0
+    sdo_code 83 0
+    mismatch_bits 0 0
+}
+deck test_mode_negative benches/test_mode.sp test_mode.spice [shift_params -45] {
+    restart_us 0.554 0.005
+    code -45 0
+    sdo_code -45 0
+    mismatch_bits 0 0
+}
+# Bit 3 of 83 shifted out as 1 reads 91
+deck test_mode_one_bit_wrong benches/test_mode.sp test_mode.spice [shift_params 83 slot4 1] {
+    code 83 0
+    sdo_code 91 0
+    mismatch_bits 1 0
+}
+# One cycle late, 83 reads as sign 0 and magnitude 1101001 with bit 0 of
+# the code still high in the ninth slot: the sign, four magnitude bits and
+# the ninth slot differ.
+deck test_mode_one_cycle_late benches/test_mode.sp test_mode.spice [shift_params 83 sdo_delay 250n] {
+    code 83 0
+    sdo_code -105 0
+    mismatch_bits 6 0
+}
+deck test_mode_sign_inverted benches/test_mode.sp test_mode.spice [shift_params -45 slot0 1] {
+    code -45 0
+    sdo_code 45 0
+    mismatch_bits 1 0
+}
+deck test_mode_no_second_calibration benches/test_mode.sp test_mode.spice [shift_params 83 restart 0] {
+    fails restart_us code sdo_code mismatch_bits
+}
+deck test_mode_calibration_before_test benches/test_mode.sp test_mode.spice [shift_params 83 restart_at 20.5u] {
+    fails restart_us code sdo_code mismatch_bits
+}
+deck test_mode_stopped benches/test_mode.sp test_mode.spice [shift_params 83 stop_at 39u] {
+    fails restart_us code sdo_code mismatch_bits
+}
+# A calibration that ends at 40.5 us leaves the last three slots past the
+# end of the run, and code 80 has zeros there.
+deck test_mode_shift_past_end benches/test_mode.sp test_mode.spice [shift_params 80 cal_end 40.5u] {
+    fails mismatch_bits sdo_code
 }
 
 # Cal bench post step
