@@ -1,0 +1,64 @@
+// islet second stage and output model
+
+`timescale 1ns / 1ps
+
+module islet_stage2_model (
+    input  real  vd,
+    input  logic pd_n,
+    input  logic cal,
+    input  logic pre,
+    input  real  line,
+    input  real  vref,
+    input  real  miller_mhz,
+    input  real  cal_mhz,
+    input  real  a2_db,
+    input  real  p2_mhz,
+    input  real  slew_v_per_us,
+    input  real  sink_v_per_us,
+    input  real  headroom_v,
+    input  real  out_high_v,
+    input  real  out_low_v,
+    output real  out
+);
+
+  localparam real STEP_S = 1e-9;
+  localparam real TWO_PI = 6.283185307179586;
+
+  // y is the output that the Miller node implies. Below out, the output device
+  // is still off and out falls on the sink alone.
+  real y = 0.0;
+  real rate;
+  real slope;
+  real target;
+  logic miller_in;
+
+  initial out = 0.0;
+
+  // Clamp the Miller node above the output device's turn-on in power-down
+  always @(negedge pd_n) y = out - headroom_v;
+  always @(posedge pd_n) y = out - headroom_v;
+
+  assign miller_in = !cal || pre;
+
+  always #1 begin
+    if (pd_n === 1'b1 && line > 0.0) begin
+      // Integrate the stage-one difference, Cc in or switched out
+      rate  = TWO_PI * 1e6 * (miller_in ? miller_mhz : cal_mhz);
+      slope = rate * vd;
+      if (miller_in) slope -= (y - vref) * TWO_PI * 1e6 * miller_mhz / (10.0 ** (a2_db / 20.0));
+      if (slope > line * slew_v_per_us * 1e6) slope = line * slew_v_per_us * 1e6;
+      if (slope < -line * slew_v_per_us * 1e6) slope = -line * slew_v_per_us * 1e6;
+      y += slope * STEP_S;
+      if (y > out_high_v) y = out_high_v;
+      if (y < out_low_v - headroom_v) y = out_low_v - headroom_v;
+
+      // Follow y through the output pole, falling no faster than the sink allows
+      target = (y < out_low_v) ? out_low_v : y;
+      if (miller_in) target = out + (target - out) * (1.0 - $exp(-TWO_PI * 1e6 * p2_mhz * STEP_S));
+      if (target < out - line * sink_v_per_us * 1e6 * STEP_S)
+        target = out - line * sink_v_per_us * 1e6 * STEP_S;
+      out = target;
+    end
+  end
+
+endmodule
