@@ -4,15 +4,18 @@ TCLSH ?= tclsh
 PYTHON_EXE ?= python3
 LAYERS = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
-.PHONY: all netlist logic layout rules pictures cal crossings test signoff clean
+.PHONY: all netlist logic model layout rules pictures cal crossings test signoff clean
 
-all: netlist logic layout
+all: netlist logic model layout
 
 netlist:
 	$(TCLSH) scripts/netlist.tcl
 
 logic:
 	$(TCLSH) scripts/logic.tcl
+
+model:
+	$(TCLSH) scripts/model_build.tcl
 
 layout:
 	$(TCLSH) scripts/layout.tcl

@@ -91,38 +91,36 @@ module islet_model (
         if (count <= 0 || name.substr(0, 0) == "#") continue;
         if (count != 2)
           $fatal(1, "islet_model: %s line %0d is not a name and a number: %s", file, line_number, text);
-        case (name)
-          "temp_c":         temp_c = value;
-          "ok_us":          ok_us = value;
-          "tail_delay_us":  tail_delay_us = value;
-          "tail_tau_us":    tail_tau_us = value;
-          "line_delay_us":  line_delay_us = value;
-          "line_tau_us":    line_tau_us = value;
-          "tail_ua":        tail_ua = value;
-          "slope_n":        slope_n = value;
-          "load_kohm":      load_kohm = value;
-          "tap_ratio":      tap_ratio = value;
-          "unit_ua":        unit_ua = value;
-          "weight0":        weight0 = value;
-          "weight1":        weight1 = value;
-          "weight2":        weight2 = value;
-          "weight3":        weight3 = value;
-          "weight4":        weight4 = value;
-          "weight5":        weight5 = value;
-          "weight6":        weight6 = value;
-          "half_weight":    half_weight = value;
-          "miller_mhz":     miller_mhz = value;
-          "cal_mhz":        cal_mhz = value;
-          "a2_db":          a2_db = value;
-          "p2_mhz":         p2_mhz = value;
-          "slew_v_per_us":  slew_v_per_us = value;
-          "sink_v_per_us":  sink_v_per_us = value;
-          "headroom_v":     headroom_v = value;
-          "out_high_v":     out_high_v = value;
-          "out_low_v":      out_low_v = value;
-          "comp_offset_mv": comp_offset_mv = value;
-          default: $fatal(1, "islet_model: %s line %0d: unknown parameter %s", file, line_number, name);
-        endcase
+        if (name == "temp_c") temp_c = value;
+        else if (name == "ok_us") ok_us = value;
+        else if (name == "tail_delay_us") tail_delay_us = value;
+        else if (name == "tail_tau_us") tail_tau_us = value;
+        else if (name == "line_delay_us") line_delay_us = value;
+        else if (name == "line_tau_us") line_tau_us = value;
+        else if (name == "tail_ua") tail_ua = value;
+        else if (name == "slope_n") slope_n = value;
+        else if (name == "load_kohm") load_kohm = value;
+        else if (name == "tap_ratio") tap_ratio = value;
+        else if (name == "unit_ua") unit_ua = value;
+        else if (name == "weight0") weight0 = value;
+        else if (name == "weight1") weight1 = value;
+        else if (name == "weight2") weight2 = value;
+        else if (name == "weight3") weight3 = value;
+        else if (name == "weight4") weight4 = value;
+        else if (name == "weight5") weight5 = value;
+        else if (name == "weight6") weight6 = value;
+        else if (name == "half_weight") half_weight = value;
+        else if (name == "miller_mhz") miller_mhz = value;
+        else if (name == "cal_mhz") cal_mhz = value;
+        else if (name == "a2_db") a2_db = value;
+        else if (name == "p2_mhz") p2_mhz = value;
+        else if (name == "slew_v_per_us") slew_v_per_us = value;
+        else if (name == "sink_v_per_us") sink_v_per_us = value;
+        else if (name == "headroom_v") headroom_v = value;
+        else if (name == "out_high_v") out_high_v = value;
+        else if (name == "out_low_v") out_low_v = value;
+        else if (name == "comp_offset_mv") comp_offset_mv = value;
+        else $fatal(1, "islet_model: %s line %0d: unknown parameter %s", file, line_number, name);
       end
       $fclose(handle);
     end

@@ -27,7 +27,6 @@ module islet_stage2_model (
   // y is the output that the Miller node implies. Below out, the output device
   // is still off and out falls on the sink alone.
   real y = 0.0;
-  real rate;
   real slope;
   real target;
   logic miller_in;
@@ -42,19 +41,27 @@ module islet_stage2_model (
 
   always #1 begin
     if (pd_n === 1'b1 && line > 0.0) begin
-      // Integrate the stage-one difference, Cc in or switched out
-      rate  = TWO_PI * 1e6 * (miller_in ? miller_mhz : cal_mhz);
-      slope = rate * vd;
-      if (miller_in) slope -= (y - vref) * TWO_PI * 1e6 * miller_mhz / (10.0 ** (a2_db / 20.0));
-      if (slope > line * slew_v_per_us * 1e6) slope = line * slew_v_per_us * 1e6;
-      if (slope < -line * slew_v_per_us * 1e6) slope = -line * slew_v_per_us * 1e6;
-      y += slope * STEP_S;
-      if (y > out_high_v) y = out_high_v;
-      if (y < out_low_v - headroom_v) y = out_low_v - headroom_v;
+      if (miller_in) begin
+        // Integrate the stage-one difference on Cc, within the slew limit
+        slope = TWO_PI * 1e6 * miller_mhz * (vd - (y - vref) / (10.0 ** (a2_db / 20.0)));
+        if (slope > line * slew_v_per_us * 1e6) slope = line * slew_v_per_us * 1e6;
+        if (slope < -line * slew_v_per_us * 1e6) slope = -line * slew_v_per_us * 1e6;
+        y += slope * STEP_S;
+        if (y > out_high_v) y = out_high_v;
+        if (y < out_low_v - headroom_v) y = out_low_v - headroom_v;
 
-      // Follow y through the output pole, falling no faster than the sink allows
-      target = (y < out_low_v) ? out_low_v : y;
-      if (miller_in) target = out + (target - out) * (1.0 - $exp(-TWO_PI * 1e6 * p2_mhz * STEP_S));
+        // Follow y through the output pole
+        target = (y < out_low_v) ? out_low_v : y;
+        target = out + (target - out) * (1.0 - $exp(-TWO_PI * 1e6 * p2_mhz * STEP_S));
+      end else begin
+        // With Cc switched out, out integrates on its own load and the
+        // Miller node barely moves, so y keeps the balanced level for the next preset.
+        target = out + TWO_PI * 1e6 * cal_mhz * vd * STEP_S;
+        if (target > out_high_v) target = out_high_v;
+        if (target < out_low_v) target = out_low_v;
+      end
+
+      // Fall no faster than the output sink allows
       if (target < out - line * sink_v_per_us * 1e6 * STEP_S)
         target = out - line * sink_v_per_us * 1e6 * STEP_S;
       out = target;
