@@ -110,8 +110,11 @@ write_deck stage2 [dict create drain_v [dict get $pair drain_v] drive_v $drive] 
 set stage2 [figures stage2 [run_deck stage2] \
     {a2_db miller_mhz unity_mhz excess_deg cal_mhz out_high_v slew_rise dead_us}]
 
+write_deck comp
+set comp [figures comp [run_deck comp] {trip_mv}]
+
 # Extract the parameters
-if {[catch {model::parameters $temp $bias $pair $trim $stage2} parameters]} {
+if {[catch {model::parameters $temp $bias $pair $trim $stage2 $comp} parameters]} {
     give_up "parameters: $parameters"
 }
 set parameter_file [file join $dir model.params]
@@ -199,3 +202,4 @@ puts [format "ugb_mhz = %.3f" [expr {[dict get $pair a1] * [dict get $parameters
 puts [format "slew_v_per_us = %.3f" [dict get $parameters slew_v_per_us]]
 puts [format "gm1_us = %.2f" [expr {[dict get $pair a1] / [dict get $pair load_kohm] * 1e3}]]
 puts [format "slope_n = %.3f" [dict get $parameters slope_n]]
+puts [format "comp_offset_mv = %.3f" [dict get $parameters comp_offset_mv]]

@@ -146,7 +146,7 @@ proc model::trim_range {zero plus minus} {
 }
 
 # Model parameters from the block figures
-proc model::parameters {temp bias pair trim stage2} {
+proc model::parameters {temp bias pair trim stage2 comp} {
     variable boltzmann
     variable charge
     set thermal [expr {$boltzmann * ($temp + 273.15) / $charge}]
@@ -199,6 +199,9 @@ proc model::parameters {temp bias pair trim stage2} {
     dict set p slew_v_per_us [dict get $stage2 slew_rise]
     dict set p headroom_v [expr {[dict get $stage2 dead_us] * [dict get $stage2 slew_rise]}]
     dict set p out_high_v [dict get $stage2 out_high_v]
+
+    # Comparator: the input that first reads 1 is the offset with its sign reversed
+    dict set p comp_offset_mv [expr {-[dict get $comp trip_mv]}]
     return $p
 }
 

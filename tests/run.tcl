@@ -16,6 +16,7 @@ proc step {name command} {
 }
 
 step logic [list tclsh tests/logic/run.tcl]
+step model [list tclsh tests/model/run.tcl]
 step rules_cases [list tclsh tests/rules.tcl]
 step rules [list tclsh scripts/rules.tcl build/layout/islet_pair.gds build/layout/islet_trim.gds]
 

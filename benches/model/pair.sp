@@ -1,5 +1,5 @@
 islet_pair gain, loads and taps, for the model
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12
 
 * Supplies, reference and controls in normal operation
 Vdd vdd_source 0 {vdd}
@@ -11,10 +11,12 @@ Vpre pre 0 0
 Vpre_n pre_n 0 {vdd}
 Vout out 0 {vdd/2}
 
-* Tail bias, 3.5 uA into a diode of the bias cell's 4u/9u size
-Ibias vdd_source vbn 3.48u
-XMbias vbn vbn 0 0 sg13_hv_nmos w=4u l=9u ng=2 m=1
-Vcasn vcasn 0 {0.6*vdd}
+* Bias from the bias cell, running
+Vlogic vdd_logic 0 {vdd_logic}
+Vpd_n pd_n 0 {vdd}
+Vpd pd 0 0
+Xbias pd_n pd vbn vcasn vbp bias_ok vdd_source vdd_logic 0 islet_bias
+Xbias_wires vbn vcasn vbp bias_ok 0 islet_bias_wires
 
 * Differential input around mid-supply
 Vinp inp 0 dc {vdd/2} ac 0.5

@@ -6,10 +6,13 @@ Vdd vdd 0 {vdd}
 Vref vref_source 0 {vdd/2}
 Rref vref_source vref 1k
 
-* Bias line: a diode of the bias reference, held at vdd in power-down as the bias cell does
-Vdd_ref vdd_ref 0 {vdd}
-XMref vbp_ref vbp_ref vdd_ref vdd_ref sg13_hv_pmos w=10u l=4u ng=1 m=1
-Iref vbp_ref 0 5u
+* Bias line from the running bias cell, switched onto vbp at the release. The
+* bias cell holds vbp at vdd in power-down, and its own wake is in the bias deck.
+Vlogic vdd_logic 0 {vdd_logic}
+Vpd_n pd_n_bias 0 {vdd}
+Vpd pd_bias 0 0
+Xbias pd_n_bias pd_bias vbn vcasn vbp_ref bias_ok vdd vdd_logic 0 islet_bias
+Xbias_wires vbn vcasn vbp_ref bias_ok 0 islet_bias_wires
 Vawake awake 0 1
 Vrelease release 0 PWL(0 0 1u 0 1.005u 1)
 Benable enable 0 V = max(v(awake), v(release))

@@ -1,11 +1,15 @@
 islet_trim weights of each bit, for the model
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12
 
-* Supply, and vbn from the same tail diode as the pair's deck
+* Supply
 Vdd vdd 0 {vdd}
-Ibias vdd vbn 3.48u
-XMbias vbn vbn 0 0 sg13_hv_nmos w=4u l=9u ng=2 m=1
-Vcasn vcasn 0 {0.6*vdd}
+
+* Bias from the bias cell, running
+Vlogic vdd_logic 0 {vdd_logic}
+Vpd_n pd_n 0 {vdd}
+Vpd pd 0 0
+Xbias pd_n pd vbn vcasn vbp bias_ok vdd vdd_logic 0 islet_bias
+Xbias_wires vbn vcasn vbp bias_ok 0 islet_bias_wires
 
 * Outputs held at the levels of the pair's drains and taps
 Vtapl tapl 0 {tap_v}

@@ -121,7 +121,7 @@ foreach bit {4 5 6} {
     dict set trim tap${bit}_na 0.0
 }
 set stage2 {a2_db 90 miller_mhz 0.4 unity_mhz 6.0 excess_deg 0.0 cal_mhz 20 out_high_v 3.2 slew_rise 3.0 dead_us 0.35}
-set p [model::parameters 27.0 $bias $pair $trim $stage2]
+set p [model::parameters 27.0 $bias $pair $trim $stage2 {trip_mv 0.25}]
 set thermal [expr {1.380649e-23 * 300.15 / 1.602176634e-19}]
 check "slope factor [format %.4f [dict get $p slope_n]]" {[near [dict get $p slope_n] [expr {20e-6 / (2 * 300e-6 * $thermal)}] 1e-6]}
 check "tail tau [format %.4f [dict get $p tail_tau_us]] us" {[near [dict get $p tail_tau_us] 0.2 1e-6]}
@@ -136,9 +136,10 @@ check "unit current" {[near [dict get $p unit_ua] 0.4 1e-9]}
 check "second pole from the pair alone [format %.3f [dict get $p p2_mhz]] MHz" {[near [dict get $p p2_mhz] 30.0 1e-6]}
 check "headroom" {[near [dict get $p headroom_v] 1.05 1e-9]}
 check "line delay at 90 %" {[near [dict get $p line_delay_us] 0.3 1e-9]}
-fails "missing block figure" {model::parameters 27.0 $bias [dict remove $pair a1] $trim $stage2} "*a1*"
-fails "tail times swapped" {model::parameters 27.0 {tail10_us 0.5 tail90_us 0.1 line90_us 0.3 ok_us 0.4} $pair $trim $stage2} "tail rise times out of order"
-fails "no unit current" {model::parameters 27.0 $bias $pair [dict replace $trim tap0_na 0.0] $stage2} "bit 0 sinks no current"
+check "comparator offset opposes its trip point" {[near [dict get $p comp_offset_mv] -0.25 1e-12]}
+fails "missing block figure" {model::parameters 27.0 $bias [dict remove $pair a1] $trim $stage2 {trip_mv 0.25}} "*a1*"
+fails "tail times swapped" {model::parameters 27.0 {tail10_us 0.5 tail90_us 0.1 line90_us 0.3 ok_us 0.4} $pair $trim $stage2 {trip_mv 0.25}} "tail rise times out of order"
+fails "no unit current" {model::parameters 27.0 $bias $pair [dict replace $trim tap0_na 0.0] $stage2 {trip_mv 0.25}} "bit 0 sinks no current"
 
 puts "measure: $failures of $checks checks failed"
 exit [expr {$failures != 0}]

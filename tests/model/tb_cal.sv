@@ -16,6 +16,8 @@ module tb_cal;
   logic ready;
   logic sat;
   real  offset_uv = 0.0;
+  real  noise_uv = 0.0;
+  integer seed = 1;
 
   islet_model islet_model (
       .inp, .inn, .vref, .out, .clk, .rst_n, .en, .test, .sdo, .ready, .sat
@@ -26,8 +28,11 @@ module tb_cal;
 
   initial begin
     void'($value$plusargs("vos=%f", offset_uv));
+    void'($value$plusargs("noise=%f", noise_uv));
+    void'($value$plusargs("seed=%d", seed));
     islet_model.vos_uv = offset_uv;
-    islet_model.noise_uv = 0.0;
+    islet_model.noise_uv = noise_uv;
+    islet_model.seed = seed;
     rst_n = 1'b0;
     #500 rst_n = 1'b1;
     #500 en = 1'b1;
