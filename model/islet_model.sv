@@ -23,16 +23,16 @@ module islet_model (
 
   // Parameters, typical corner unless +params names a file
   real temp_c = 27.0;
-  real ok_us = 0.43;
-  real tail_delay_us = 0.12;
-  real tail_tau_us = 0.10;
-  real line_delay_us = 0.35;
+  real ok_us = 0.431;
+  real tail_delay_us = 0.132;
+  real tail_tau_us = 0.103;
+  real line_delay_us = 0.348;
   real line_tau_us = 0.0;
-  real tail_ua = 21.6;
-  real slope_n = 1.53;
-  real load_kohm = 54.2;
+  real tail_ua = 21.56;
+  real slope_n = 1.533;
+  real load_kohm = 54.15;
   real tap_ratio = 0.0625;
-  real unit_ua = 0.433;
+  real unit_ua = 0.4312;
   real weight0 = 1.0;
   real weight1 = 2.0;
   real weight2 = 4.0;
@@ -40,17 +40,19 @@ module islet_model (
   real weight4 = 16.0;
   real weight5 = 32.0;
   real weight6 = 64.0;
-  real half_weight = 0.46;
-  real miller_mhz = 0.45;
-  real cal_mhz = 21.8;
-  real a2_db = 92.0;
-  real p2_mhz = 20.0;
-  real slew_v_per_us = 2.9;
+  real half_weight = 0.464;
+  real miller_mhz = 0.451;
+  real cal_mhz = 21.79;
+  real a2_db = 92.3;
+  real p2_mhz = 22.0;
+  real slew_v_per_us = 2.85;
+  real slew_fall_v_per_us = 2.85;
   real sink_v_per_us = 15.0;
-  real headroom_v = 1.05;
-  real out_high_v = 3.29;
+  real headroom_v = 1.044;
+  real headroom_fall_v = 0.35;
+  real out_high_v = 3.295;
   real out_low_v = 0.05;
-  real comp_offset_mv = 0.0;
+  real comp_offset_mv = -0.259;
 
   logic       pd_n;
   logic       cal;
@@ -115,8 +117,10 @@ module islet_model (
         else if (name == "a2_db") a2_db = value;
         else if (name == "p2_mhz") p2_mhz = value;
         else if (name == "slew_v_per_us") slew_v_per_us = value;
+        else if (name == "slew_fall_v_per_us") slew_fall_v_per_us = value;
         else if (name == "sink_v_per_us") sink_v_per_us = value;
         else if (name == "headroom_v") headroom_v = value;
+        else if (name == "headroom_fall_v") headroom_fall_v = value;
         else if (name == "out_high_v") out_high_v = value;
         else if (name == "out_low_v") out_low_v = value;
         else if (name == "comp_offset_mv") comp_offset_mv = value;
@@ -157,8 +161,8 @@ module islet_model (
   // Second stage
   islet_stage2_model stage2 (
       .vd, .pd_n, .cal, .pre, .line, .vref,
-      .miller_mhz, .cal_mhz, .a2_db, .p2_mhz, .slew_v_per_us, .sink_v_per_us,
-      .headroom_v, .out_high_v, .out_low_v,
+      .miller_mhz, .cal_mhz, .a2_db, .p2_mhz, .slew_v_per_us, .slew_fall_v_per_us,
+      .sink_v_per_us, .headroom_v, .headroom_fall_v, .out_high_v, .out_low_v,
       .out
   );
 

@@ -14,8 +14,10 @@ module islet_stage2_model (
     input  real  a2_db,
     input  real  p2_mhz,
     input  real  slew_v_per_us,
+    input  real  slew_fall_v_per_us,
     input  real  sink_v_per_us,
     input  real  headroom_v,
+    input  real  headroom_fall_v,
     input  real  out_high_v,
     input  real  out_low_v,
     output real  out
@@ -30,22 +32,29 @@ module islet_stage2_model (
   real slope;
   real target;
   logic miller_in;
+  logic fresh = 1'b1;
 
   initial out = 0.0;
 
-  // Clamp the Miller node above the output device's turn-on in power-down
-  always @(negedge pd_n) y = out - headroom_v;
-  always @(posedge pd_n) y = out - headroom_v;
+  // Power-down clamps the Miller node above the output device's turn-on. How far
+  // y then starts below out depends on the way out has to go, which the first
+  // active step tells from the sign of vd.
+  always @(posedge pd_n) fresh = 1'b1;
 
   assign miller_in = !cal || pre;
 
   always #1 begin
     if (pd_n === 1'b1 && line > 0.0) begin
+      if (fresh) begin
+        y = out - ((vd >= 0.0) ? headroom_v : headroom_fall_v);
+        fresh = 1'b0;
+      end
+
       if (miller_in) begin
         // Integrate the stage-one difference on Cc, within the slew limit
         slope = TWO_PI * 1e6 * miller_mhz * (vd - (y - vref) / (10.0 ** (a2_db / 20.0)));
         if (slope > line * slew_v_per_us * 1e6) slope = line * slew_v_per_us * 1e6;
-        if (slope < -line * slew_v_per_us * 1e6) slope = -line * slew_v_per_us * 1e6;
+        if (slope < -line * slew_fall_v_per_us * 1e6) slope = -line * slew_fall_v_per_us * 1e6;
         y += slope * STEP_S;
         if (y > out_high_v) y = out_high_v;
         if (y < out_low_v - headroom_v) y = out_low_v - headroom_v;

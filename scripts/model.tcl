@@ -106,9 +106,9 @@ set trim [figures trim [run_deck trim] $trim_names]
 
 set drive [expr {[dict get $pair load_kohm] * [dict get $pair tail_ua] / 1000.0}]
 write_deck stage2 [dict create drain_v [dict get $pair drain_v] drive_v $drive] \
-    [dict create stage_one_gain [dict get $pair a1]]
+    [dict create stage_one_gain [dict get $pair a1] drive_v $drive]
 set stage2 [figures stage2 [run_deck stage2] \
-    {a2_db miller_mhz unity_mhz excess_deg cal_mhz out_high_v slew_rise dead_us}]
+    {a2_db miller_mhz unity_mhz excess_deg cal_mhz out_high_v slew_rise dead_us slew_fall headroom_fall_v}]
 
 write_deck comp
 set comp [figures comp [run_deck comp] {trip_mv}]

@@ -197,7 +197,9 @@ proc model::parameters {temp bias pair trim stage2 comp} {
     dict set p a2_db [dict get $stage2 a2_db]
     dict set p p2_mhz [expr {$unity / tan($excess)}]
     dict set p slew_v_per_us [dict get $stage2 slew_rise]
+    dict set p slew_fall_v_per_us [dict get $stage2 slew_fall]
     dict set p headroom_v [expr {[dict get $stage2 dead_us] * [dict get $stage2 slew_rise]}]
+    dict set p headroom_fall_v [dict get $stage2 headroom_fall_v]
     dict set p out_high_v [dict get $stage2 out_high_v]
 
     # Comparator: the input that first reads 1 is the offset with its sign reversed

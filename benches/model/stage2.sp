@@ -32,6 +32,7 @@ Vgain gain 0 1
 Vsmall small 0 0 ac 1
 Vdrive drive 0 0
 Vlarge large 0 {drive_v}
+Vhold_level hold_level 0 0
 Bstep step 0 V = v(small) + v(drive) * v(large)
 Rslow out out_slow 1g
 Cslow out_slow 0 1
@@ -42,8 +43,8 @@ Xdut dl dr out cal cal_n pre pre_n pd vbp vref vdd 0 islet_stage2
 Xwires dl dr out vbp 0 islet_stage2_wires
 Cload out 0 10p
 
-* Hold out at ground in power-down, so the rise starts from a known level
-Bhold out 0 I = (1 - v(enable)) * v(out) / 1k
+* Hold out at a known level in power-down, ground for the rise and vdd for the fall
+Bhold out 0 I = (1 - v(enable)) * (v(out) - v(hold_level)) / 1k
 
 .control
 save out out_slow vdd
@@ -109,5 +110,29 @@ let dead_us = (rise_low - 1u) * 1e6 - low_level / slew_rise
 echo "out_high_v = $&out_high"
 echo "slew_rise = $&slew_rise"
 echo "dead_us = $&dead_us"
+
+* Wake again from out at vdd with the step reversed, so out falls
+let reversed = -drive_v
+alter vlarge dc = $&reversed
+alter vhold_level dc = $supply
+tran 1n 4u 0 5n
+let tend = time[length(time) - 1]
+if tend lt 3.999u
+  echo "stage2: the falling transient stopped at $&tend s"
+  quit 1
+end
+
+* Slew between 0.6 and 0.5 of the supply, on the Miller line, and the
+* headroom below the start that this line extrapolates to at the release
+let upper_level = 0.6 * $supply
+let mid_level = 0.5 * $supply
+let fall_upper = -1
+let fall_mid = -1
+meas tran fall_upper when v(out)=$&upper_level fall=1 td=1u
+meas tran fall_mid when v(out)=$&mid_level fall=1 td=1u
+let slew_fall = (upper_level - mid_level) / (fall_mid - fall_upper) / 1e6
+let headroom_fall = $supply - mid_level - slew_fall * (fall_mid - 1u) * 1e6
+echo "slew_fall = $&slew_fall"
+echo "headroom_fall_v = $&headroom_fall"
 .endc
 .end

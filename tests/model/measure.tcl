@@ -120,7 +120,8 @@ foreach bit {4 5 6} {
     dict set trim drain${bit}_na [expr {400.0 * 2 ** ($bit - 4)}]
     dict set trim tap${bit}_na 0.0
 }
-set stage2 {a2_db 90 miller_mhz 0.4 unity_mhz 6.0 excess_deg 0.0 cal_mhz 20 out_high_v 3.2 slew_rise 3.0 dead_us 0.35}
+set stage2 {a2_db 90 miller_mhz 0.4 unity_mhz 6.0 excess_deg 0.0 cal_mhz 20 out_high_v 3.2 slew_rise 3.0 dead_us 0.35
+    slew_fall 2.5 headroom_fall_v 0.4}
 set p [model::parameters 27.0 $bias $pair $trim $stage2 {trip_mv 0.25}]
 set thermal [expr {1.380649e-23 * 300.15 / 1.602176634e-19}]
 check "slope factor [format %.4f [dict get $p slope_n]]" {[near [dict get $p slope_n] [expr {20e-6 / (2 * 300e-6 * $thermal)}] 1e-6]}
@@ -134,7 +135,8 @@ check "weights $weights" {$weights eq "1.000 2.000 4.000 8.000 16.000 32.000 64.
 check "half weight" {[near [dict get $p half_weight] 0.5 1e-9]}
 check "unit current" {[near [dict get $p unit_ua] 0.4 1e-9]}
 check "second pole from the pair alone [format %.3f [dict get $p p2_mhz]] MHz" {[near [dict get $p p2_mhz] 30.0 1e-6]}
-check "headroom" {[near [dict get $p headroom_v] 1.05 1e-9]}
+check "headroom from the dead time" {[near [dict get $p headroom_v] 1.05 1e-9]}
+check "falling slew and headroom kept apart" {[near [dict get $p slew_fall_v_per_us] 2.5 1e-9] && [near [dict get $p headroom_fall_v] 0.4 1e-9]}
 check "line delay at 90 %" {[near [dict get $p line_delay_us] 0.3 1e-9]}
 check "comparator offset opposes its trip point" {[near [dict get $p comp_offset_mv] -0.25 1e-12]}
 fails "missing block figure" {model::parameters 27.0 $bias [dict remove $pair a1] $trim $stage2 {trip_mv 0.25}} "*a1*"

@@ -101,12 +101,20 @@ check "a later line adds [format %.3f [expr {$late - $fast}]] us" {[near [expr {
 set higher [wake [list +params=[parameter_file fast "${common}slew_v_per_us 2.0\n"] +out0=1.0]]
 check "starting 0.5 V higher saves [format %.3f [expr {$fast - $higher}]] us" {[near [expr {$fast - $higher}] 0.25 0.03]}
 
+# Falling wake: y starts the falling headroom below out, and out falls on the sink to meet it
+set falling "line_delay_us 0.35\nheadroom_fall_v 0.4\n"
+set slow [wake [list +params=[parameter_file fall_slow "${falling}slew_fall_v_per_us 1.0\n"] +out0=3.0]]
+set fast [wake [list +params=[parameter_file fall_fast "${falling}slew_fall_v_per_us 2.0\n"] +out0=3.0]]
+check "falling wake at 1 V/us [format %.3f $slow] us, slew alone 0.95 us" {$slow > 0.35 + 0.95 && $slow < 0.35 + 0.95 + 0.1}
+check "falling wake at 2 V/us [format %.3f $fast] us, slew alone 0.475 us" {$fast > 0.35 + 0.475 && $fast < 0.35 + 0.475 + 0.1}
+
 # LSB and range at the input, PTAT from Iu/Itail
+set trim_parameters "unit_ua 0.433\ntail_ua 21.6\nslope_n 1.53\ntap_ratio 0.0625\n"
 proc expected_lsb {temp} {
     expr {1e6 * (0.433 / 21.6) * 2 * 1.53 * 1.380649e-23 * ($temp + 273.15) / 1.602176634e-19 * 0.0625}
 }
 foreach temp {27 85} {
-    set file [parameter_file temp$temp "temp_c $temp\n"]
+    set file [parameter_file temp$temp "temp_c $temp\n$trim_parameters"]
     set residual [dict create]
     foreach code {0 127 -127} {
         set log [simulate tb_wake [list +params=$file +code=$code +wave=$outdir/wake.txt]]
@@ -123,7 +131,7 @@ foreach temp {27 85} {
 # Calibration with the real logic, no decision noise
 set lsb [expected_lsb 27]
 foreach {offset sign mag} {3000 1 30 -3000 0 30 -7777 0 78 40 1 0 -60 0 1} {
-    set log [simulate tb_cal [list +vos=$offset]]
+    set log [simulate tb_cal [list +vos=$offset +params=$outdir/temp27.params]]
     set figures [model::read_figures $log {ready_us sign mag sat residual_uv}]
     check "offset $offset uV calibrates to sign [dict get $figures sign] mag [dict get $figures mag], residual [format %.1f [dict get $figures residual_uv]] uV" \
         {[dict get $figures sign] == $sign && [dict get $figures mag] == $mag && abs([dict get $figures residual_uv]) <= $lsb / 2}
