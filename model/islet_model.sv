@@ -46,10 +46,10 @@ module islet_model (
   real a2_db = 92.3;
   real p2_mhz = 22.0;
   real slew_v_per_us = 2.85;
-  real slew_fall_v_per_us = 2.85;
+  real slew_fall_v_per_us = 2.88;
   real sink_v_per_us = 15.0;
   real headroom_v = 1.044;
-  real headroom_fall_v = 0.35;
+  real headroom_fall_v = 0.497;
   real out_high_v = 3.295;
   real out_low_v = 0.05;
   real comp_offset_mv = -0.259;
