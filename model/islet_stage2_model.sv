@@ -26,15 +26,14 @@ module islet_stage2_model (
   localparam real STEP_S = 1e-9;
   localparam real TWO_PI = 6.283185307179586;
 
-  // y is the output that the Miller node implies. Below out, the output device
-  // is still off and out falls on the sink alone.
+  // y is the output that the Miller node implies. While y is below out the
+  // output device is off, and out falls on the sink alone. out starts at 0 V,
+  // and a testbench may set another power-down level at time zero.
   real y = 0.0;
   real slope;
   real target;
   logic miller_in;
   logic fresh = 1'b1;
-
-  initial out = 0.0;
 
   // Power-down clamps the Miller node above the output device's turn-on. How far
   // y then starts below out depends on the way out has to go, which the first
