@@ -6,15 +6,18 @@ CORNER ?= tt
 SAMPLE ?= 0
 LAYERS = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
-.PHONY: all netlist logic layout rules pictures cal crossings records datasheet flow test signoff clean
+.PHONY: all netlist logic model layout rules pictures cal crossings records datasheet flow test signoff clean
 
-all: netlist logic layout
+all: netlist logic model layout
 
 netlist:
 	$(TCLSH) scripts/netlist.tcl
 
 logic:
 	$(TCLSH) scripts/logic.tcl
+
+model:
+	$(TCLSH) scripts/model_build.tcl
 
 layout:
 	$(TCLSH) scripts/layout.tcl
