@@ -41,8 +41,10 @@ is::
 
     LSB = (Iu/Itail) · 2·n·UT · tap ratio
 
-which is proportional to absolute temperature. Each bit has its own weight in
-LSB from the trim deck. The sign bit set steers the trim so that out moves
+which is proportional to absolute temperature. Because the pair's current
+follows tanh, a trim of k LSB nulls an input of
+2·n·UT · atanh(k · LSB / (2·n·UT)), about 1 LSB above the straight line at full
+code. Each bit has its own weight in LSB from the trim deck. The sign bit set steers the trim so that out moves
 down, and the half sink is subtracted from the magnitude, as the logic uses
 it.
 
@@ -135,7 +137,8 @@ islet_model.vos_uv          untrimmed input offset, µV, sign as seen at out
 islet_model.noise_uv        rms decision noise, input-referred, µV (default 10)
 islet_model.seed            seed of the decision noise (default 1)
 islet_model.sign, .mag      trim code that islet_ctrl drives
-islet_model.residual_uv     input offset after trim, µV
+islet_model.residual_uv     input offset after trim, µV (vos_uv less the null of the code)
+islet_model.null_uv(k)      input that a trim of k LSB nulls, µV
 islet_model.lsb_uv          LSB at the input, µV
 ============================ =====================================================
 

@@ -177,7 +177,20 @@ module islet_model (
   assign lsb_uv = 1e6 * (unit_ua / tail_ua) * 2.0 * slope_n
                 * 1.380649e-23 * (temp_c + 273.15) / 1.602176634e-19 * tap_ratio;
 
+  // Input that a trim of so many LSB nulls
+  // The pair's current follows tanh, so the null grows as atanh of the trim's
+  // share of the tail, about 1 LSB above the straight line at full code.
+  function automatic real null_uv(input real trim_lsb);
+    real scale_uv;
+    scale_uv = 1e6 * 2.0 * slope_n * 1.380649e-23 * (temp_c + 273.15) / 1.602176634e-19;
+    return scale_uv * atanh_of(trim_lsb * lsb_uv / scale_uv);
+  endfunction
+
+  function automatic real atanh_of(input real x);
+    return 0.5 * $ln((1.0 + x) / (1.0 - x));
+  endfunction
+
   // Offset after trim, input-referred
-  assign residual_uv = vos_uv - code_lsb * lsb_uv;
+  assign residual_uv = vos_uv - null_uv(code_lsb);
 
 endmodule

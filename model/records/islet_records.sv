@@ -117,7 +117,7 @@ module islet_records;
       trial_sign = (value >= 0);
       trial_mag = 7'(value >= 0 ? value : -value);
       #10;
-      trim_uv = trial_lsb * dut.lsb_uv;
+      trim_uv = dut.null_uv(trial_lsb);
       $fdisplay(data, "%0d %.3f %.5f", value, trim_uv, trial_lsb);
     end
   endtask

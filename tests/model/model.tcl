@@ -125,7 +125,10 @@ foreach temp {27 85} {
     check "LSB at $temp C [format %.3f $lsb] uV, expected [format %.3f $expected]" {[near $lsb $expected 0.01]}
     check "code +127 raises the offset at $temp C" {[dict get $residual 127] > 0 && [dict get $residual -127] < 0}
     lassign [model::trim_range [dict get $residual 0] [dict get $residual 127] [dict get $residual -127]] range_mv lsb_uv
-    check "range at $temp C [format %.3f $range_mv] mV" {[near $range_mv [expr {127 * $expected / 1000}] 0.001]}
+    # The null of a full code lies on atanh of its share of the tail, above 127 LSB
+    set scale [expr {1e6 * 2 * 1.53 * 1.380649e-23 * ($temp + 273.15) / 1.602176634e-19}]
+    set full [expr {$scale * 0.5 * log((1 + 127 * $expected / $scale) / (1 - 127 * $expected / $scale)) / 1000}]
+    check "range at $temp C [format %.3f $range_mv] mV, expected [format %.3f $full]" {[near $range_mv $full 0.001]}
 }
 
 # Calibration with the real logic, no decision noise
