@@ -53,10 +53,16 @@ file delete -force $out
 file mkdir $out
 puts "datasheet: running loop, wake, noise, raw and cal at [join $corners {, }], 8 samples for the offsets"
 set started [clock seconds]
+# signoff sim exits non-zero on a missed row too, because --corner puts the
+# rows of one corner at every corner, so each run is judged by its own files.
 if {[catch {exec signoff sim signoff/islet.toml loop wake noise raw cal --corner [join $corners ,] \
         --samples 8 -j 8 --out $out/runs 2>@1} log]} {
-    puts $log
-    fail "a bench run failed"
+    puts "datasheet: signoff sim ended non-zero, its rows:"
+}
+foreach line [split $log \n] {
+    if {[string match "row *" $line]} {
+        puts "  $line"
+    }
 }
 puts "datasheet: the runs took [expr {[clock seconds] - $started}] s"
 set runs $out/runs/spec

@@ -2,7 +2,9 @@
 
 islet is a self-calibrating precision operational amplifier macro for the analog front end of a microcontroller, in IHP SG13G2. At power-up it nulls its own input offset by steering binary-weighted trim currents into taps of its input stage's rppd loads, found by a successive-approximation search of eight comparator decisions. It holds the code while it is powered down between conversions and wakes already nulled. A test pin runs the calibration and shifts the code out.
 
-Every block is transistors. The input pair with its tapped loads (islet_pair) and the trim array (islet_trim) are laid out common-centroid in Magic, and every bench of the whole IP simulates their extraction. The other four leaves are schematics with estimated wire loads, and the whole IP calibrates and meets every binding row of the specification at every corner and mismatch sample.
+Every block is transistors. The input pair with its tapped loads (islet_pair) and the trim array (islet_trim) are laid out common-centroid in Magic, and every bench of the whole IP simulates their extraction. The other four leaves are schematics with estimated wire loads, and the whole IP calibrates and meets every binding row of the specification at every corner and mismatch sample. A real-number SystemVerilog model of the whole IP (model/) takes its parameters from block simulations at each corner, and the calibration logic is verified around it and taken through the stock OpenROAD flow.
+
+The datasheet is [doc/datasheet.rst](doc/datasheet.rst). It is written for you as a user of the IP and has the electrical table at each corner and the main curves.
 
 ```
             vref ──────────────┬──────────────────────────────┬─────────┐
@@ -76,10 +78,23 @@ You need the tools below on the PATH and the IHP SG13G2 PDK under `$PDK_ROOT`.
 | tclsh 8.6 and make | the build and test scripts |
 | Magic 8.3 | the layout of islet_pair and islet_trim, from the kit's device generators |
 | Python 3 with the klayout module (`$PYTHON_EXE`) | EXTBlock over the rppd bodies, the project's own check of LU.b and the wide-metal spacings, the layout pictures |
+| OpenROAD flow scripts under `$FLOW_HOME`, with openroad, Yosys (read_slang built in) and KLayout | the logic through placement and routing (`make flow`) |
+| gnuplot (Debian's gnuplot-nox) | the datasheet's curves (`make datasheet` only) |
 
-To calibrate the whole IP once at the typical corner and print the offset before and after, the code and the calibration time:
+To calibrate the whole IP once and print the offset before and after, the code and the calibration time, at the typical corner with nominal devices, or at any corner and mismatch sample (1 to 8, the samples that sign-off draws):
 
     make cal
+    make cal CORNER=ff_hot SAMPLE=3
+
+To compile the real-number model, to run its long records at every corner (every trim code, the residual across one LSB at ff_hot and a thousand calibrations, recorded in doc/records.rst), and to redraw the datasheet's curves:
+
+    make model
+    make records
+    make datasheet
+
+To take the logic through the stock OpenROAD flow and print its violations and worst slacks (doc/flow.rst):
+
+    make flow
 
 To build the two layouts into build/layout, check LU.b and the wide-metal spacings on them, and redraw their pictures:
 
@@ -126,7 +141,7 @@ The first en after rst_n starts the calibration once bias_ok is high. cal opens 
 | mag[6:4], sinks of 1, 2 and 4 units into the drain nodes | 16, 32, 64 LSB |
 | half, half a unit into the tap of the other side, during the search | 0.5 LSB |
 
-The unit sink is 1/46 of the pair's tail, so the LSB is (Iu/Itail)·n·UT/8, about 96 µV at 27 °C, proportional to absolute temperature as the load-mismatch offset is.
+The unit sink is about 1/50 of the pair's tail (0.43 µA against 21.6 µA in the model bench's block runs at tt), so the LSB is (Iu/Itail)·n·UT/8, about 99 µV at 27 °C, proportional to absolute temperature as the load-mismatch offset is.
 
 A few changes from the block plan are worth knowing. The preset runs the amplifier as a follower for one cycle instead of forcing out and the output stage's gate, and the Miller switch sits on the output side of Cc. Rz is 2.1 kΩ, which puts a left-half-plane zero near 30 MHz for phase margin at ff_hot. The comparator's latch resets its inner nodes through the latch alone. The analog level brings out fb, the feedback input of the preset follower, which the top level ties to out and a bench can break. doc/notes has the reason for each. There are thirteen level shifters, because half has one of its own, and the logic reports saturation on the sat port.
 
@@ -138,11 +153,13 @@ A few changes from the block plan are worth knowing. The preset runs the amplifi
 | layout/ | the Magic Tcl scripts of the two drawn leaves, islet_pair and islet_trim |
 | spice/ | the hand-written levels above the leaves: islet_analog.spice (leaves, shifters, the routes between leaves and the wiring inside the undrawn ones), islet_logic.spice (d_cosim wrapper), islet.spice (the IP) |
 | rtl/ | the calibration logic, islet_ctrl |
-| benches/ | the sign-off benches, one ngspice deck each, benches/block/ for the shifter, comparator and pair, and benches/crossings/ for the crossing runs |
-| scripts/ | the build scripts: netlisting, logic, layout with EXTBlock, the own rule check, pictures, `make cal` and `make crossings` |
-| tests/ | the logic testbench, the rule check's test and its cases, the project's test runner and the planted faults |
+| model/ | the real-number model of the whole IP, one block a file, and model/records/ for its long records |
+| flow/ | the OpenROAD flow's configuration and constraints for islet_ctrl, and its measuring session |
+| benches/ | the sign-off benches, one ngspice deck each, benches/block/ for the shifter, comparator and pair, benches/model/ for the model bench's block decks, and benches/crossings/ for the crossing runs |
+| scripts/ | the build scripts: netlisting, logic, model, layout with EXTBlock, the own rule check, pictures, the model bench, the flow, `make cal`, `make crossings`, `make records` and `make datasheet` with its gnuplot script |
+| tests/ | the logic testbenches, the tests of every measurement the project writes (benches, model, records, flow) and of the rule check, their cases, the project's test runner and the planted faults |
 | signoff/ | the sign-off configurations (the whole IP and the two drawn leaves), the locked limits and the pending list |
-| doc/ | the design review, the crossing runs, the pair's layout guide, the leaf pictures and the notes on design failures |
+| doc/ | the datasheet and its curves, the model, the records, the flow, the design review, the crossing runs, the pair's layout guide, the leaf pictures and the notes on design failures |
 
 ## Run times
 
