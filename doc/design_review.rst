@@ -30,9 +30,10 @@ Findings on the plan
      - high
      - A half-LSB sink on the tap bus is on during the magnitude search only,
        on the side opposite the trim, so the search rounds.
-     - Now: the cal bench with 4 and 8 mismatch samples at tt (function_tt,
-       offset rows), and the Icarus cases at 20.99 and 21.4 LSB. Later: a
-       model sweep of the offset across one LSB at ff_hot.
+     - The cal bench with 4 and 8 mismatch samples at tt (function_tt,
+       offset rows), the Icarus cases at 20.99 and 21.4 LSB, the rounding
+       cases of the logic bench around the model, and the model's sweep
+       from 20 to 21 LSB at ff_hot (doc/records.rst, 63.1 uV worst).
    * - R2
      - The output pole faces the fixed 10 pF while the UGB follows the
        passive corners, so phase margin is lowest at ff_hot with bcs
@@ -60,8 +61,8 @@ Findings on the plan
        that a 6 sigma offset reaches.
      - Now: the trim_step rows of the project's own, 8 mismatch samples at
        each corner judged against the 35 uV DNL term, and the trim leaf's
-       own carry row. Later: the model's linearity record, listed in
-       signoff/pending. One ngspice run of 80 units at tt, made while the
+       own carry row. The model's record of every code at each corner
+       (doc/records.rst) holds the nominal weights only. One ngspice run of 80 units at tt, made while the
        trim was drawn and not kept, gave 0.43 % sigma a unit at gm/Id of
        4.7, above the 0.3 % planned, which puts the 3 sigma of the 31 to 32
        step near 0.36 LSB. The 24 fixed samples of each step row pass, the
@@ -83,8 +84,12 @@ Findings on the plan
      - high
      - A flag set asynchronously by en going low, cleared only at the start
        of a calibration and checked before each strobe and at the end.
-     - Now: the Icarus cases with the clock stopped in the MSB decision and a
-       40 ns en pulse (``tests/logic``), run by ``make test``.
+     - The Icarus cases with the clock stopped in the MSB decision and a
+       40 ns en pulse, and the logic bench around the model with the clock
+       stopped and a 40 ns pulse at each of seven cycles of a decision
+       (``tests/logic``, the logic_bench row). The planted fault
+       tests/faults/lost_flag_synchronous.patch sets the flag on a clock
+       edge only, and both benches catch it.
    * - R7
      - With vdd up and vdd_logic at 0 V the shifters settled on mismatch, so
        the amplifier could come up running, and the logic could calibrate an

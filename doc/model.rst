@@ -191,10 +191,10 @@ The planted fault ``tests/faults/miller_cap_transposed.patch`` draws Cc
 Results
 -------
 
-The figures below were printed by
-``signoff sim signoff/islet.toml model --corner CORNER`` on commit 316940f,
-with islet_pair and islet_trim extracted and the other leaves on the schematic,
-nominal devices. A corner's run took about 2 minutes on one thread, 70 to 80 s
+The figures below were printed by the model bench in the runs that
+``make records`` made on commit 19372fd (``signoff sim signoff/islet.toml model
+--corner CORNER``), with islet_pair and islet_trim extracted and the other
+leaves on the schematic, nominal devices. A corner's run took about 2 minutes on one thread, 70 to 80 s
 of it the transistors' wake.
 
 ============================== ====== ======= ======
@@ -204,8 +204,8 @@ wake_err_pct (limit 15 %)      7.16   4.81    9.49
 worst code                     −127   0       +127
 model wake, slowest, µs        1.034  1.769   0.732
 transistors' wake, slowest, µs 0.964  1.729   0.669
-range_mv                       12.58  9.98    15.12
-lsb_uv                         99.06  78.62   119.04
+range_mv                       12.69  10.07   15.25
+lsb_uv                         99.91  79.26   120.07
 ugb_mhz                        6.64   5.65    8.38
 slew_v_per_us (rising)         2.85   1.96    4.29
 gm1_us                         272.0  256.5   306.5
@@ -225,7 +225,7 @@ code   tt          ss_cold     ff_hot
 
 The model wakes later than the transistors at every corner and code. At tt
 and ss_cold out starts low in power-down and rises, and at ff_hot it starts
-at the supply and falls. The range is PTAT, so it is 9.98 mV at ss_cold
+at the supply and falls. The range is PTAT, so it is 10.07 mV at ss_cold
 (−40 °C), below the specification's 12 mV that holds at 27 °C. The comparator
 offsets are those of nominal devices and carry no mismatch.
 

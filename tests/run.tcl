@@ -17,6 +17,7 @@ proc step {name command} {
 
 step measure [list tclsh tests/measure/run.tcl]
 step records [list tclsh tests/records/run.tcl]
+step datasheet [list tclsh tests/datasheet/run.tcl]
 step logic [list tclsh tests/logic/run.tcl]
 step model [list tclsh tests/model/run.tcl]
 step rules_cases [list tclsh tests/rules.tcl]
