@@ -284,64 +284,57 @@ module tb_islet;
     end_case("power-down and wake");
   endtask
 
-  // en low while the clock is stopped, at each cycle of a decision
-  task automatic stopped_clock_test();
+  // start a calibration and run it to a given edge
+  task automatic calibrate_until(input real steps, input int edges);
+    int waited;
+    reset();
+    dut.vos_uv = offset_at(steps);
+    mid_cycle();
+    en = 1'b1;
+    wait_cal_rise(40, waited);
+    repeat (edges) next_edge();
+  endtask
+
+  // expect the interrupted calibration dropped and a whole one after it
+  task automatic expect_restart(input string where, input int want);
     int waited;
     int cycles;
-    int want;
+    waited = 0;
+    while (dut.cal === 1'b1 && waited < 10) begin
+      next_edge();
+      waited++;
+    end
+    check(dut.cal === 1'b0, {"calibration abandoned, ", where});
+    check(ready === 1'b0, "no ready from the broken calibration");
+    wait_cal_rise(40, waited);
+    wait_cal_fall(cycles);
+    check(cycles == CAL_CYCLES, $sformatf("a whole calibration follows, %0d cycles", cycles));
+    check(code() == want, $sformatf("code %0d after the new calibration, expected %0d", code(), want));
+  endtask
+
+  // en low while the clock is stopped, at each cycle of a decision
+  task automatic stopped_clock_test();
     begin_case("clock stopped with en low during a calibration");
     for (int position = 0; position < 7; position++) begin
-      reset();
-      dut.vos_uv = offset_at(50.3);
-      mid_cycle();
-      en = 1'b1;
-      wait_cal_rise(40, waited);
-      repeat (9 + position) next_edge();
+      calibrate_until(50.3, 9 + position);
       stop_clock();
       #20 en = 1'b0;
       #5000 en = 1'b1;
       #300 clock_on = 1'b1;
-      waited = 0;
-      while (dut.cal === 1'b1 && waited < 10) begin
-        next_edge();
-        waited++;
-      end
-      check(dut.cal === 1'b0, $sformatf("calibration abandoned, stop at cycle %0d", 9 + position));
-      check(ready === 1'b0, "no ready from the broken calibration");
-      wait_cal_rise(40, waited);
-      wait_cal_fall(cycles);
-      check(cycles == CAL_CYCLES, $sformatf("a whole calibration follows, %0d cycles", cycles));
-      check(code() == 50, $sformatf("code %0d after the new calibration, expected 50", code()));
+      expect_restart($sformatf("stop at cycle %0d", 9 + position), 50);
     end
     end_case("clock stopped with en low during a calibration");
   endtask
 
   // en low for less than a clock cycle, at each cycle of a decision
   task automatic short_pulse_test();
-    int waited;
-    int cycles;
     begin_case("en low for less than a clock cycle");
     for (int position = 0; position < 7; position++) begin
-      reset();
-      dut.vos_uv = offset_at(-30.7);
-      mid_cycle();
-      en = 1'b1;
-      wait_cal_rise(40, waited);
-      repeat (20 + position) next_edge();
+      calibrate_until(-30.7, 20 + position);
       @(negedge clk);
       #20 en = 1'b0;
       #40 en = 1'b1;
-      waited = 0;
-      while (dut.cal === 1'b1 && waited < 10) begin
-        next_edge();
-        waited++;
-      end
-      check(dut.cal === 1'b0, $sformatf("calibration abandoned, pulse at cycle %0d", 20 + position));
-      check(ready === 1'b0, "no ready from the broken calibration");
-      wait_cal_rise(40, waited);
-      wait_cal_fall(cycles);
-      check(cycles == CAL_CYCLES, $sformatf("a whole calibration follows, %0d cycles", cycles));
-      check(code() == -31, $sformatf("code %0d after the new calibration, expected -31", code()));
+      expect_restart($sformatf("pulse at cycle %0d", 20 + position), -31);
     end
     end_case("en low for less than a clock cycle");
   endtask
