@@ -25,12 +25,14 @@ unset multiplot
 unset logscale x
 set format x "% h"
 set autoscale
+set key top right
 set ytics autofreq
 
 # Wake-up from power-down
 set output pictures."/wake.png"
 set title "Wake-up from a long power-down, follower at mid-supply into 10 pF"
-set xlabel "time after pd_n rises (us)"
+set xlabel "time after pd_n rises (us)" noenhanced
+set key bottom right
 set ylabel "out (V)"
 set xrange [-0.2:3]
 codes = "zero plus minus"
@@ -38,6 +40,7 @@ code_names = "0 +127 -127"
 plot for [i=1:3] data."/wake_".word(codes,i)."_tt.dat" using (($1 - 1e-6)*1e6):2 with lines lw 2 lc rgb word(colours,i) title "tt, code ".word(code_names,i) noenhanced, \
      for [i=1:3] data."/wake_".word(codes,i)."_ss_cold.dat" using (($1 - 1e-6)*1e6):2 with lines lw 1 dt 2 lc rgb word(colours,i) title "ss_cold, code ".word(code_names,i) noenhanced
 set autoscale
+set key top right
 
 # Calibration transient
 set output pictures."/calibration.png"
@@ -70,7 +73,7 @@ plot data."/offsets.dat" using ($1*9 + $2 - 0.2):3 with boxes lc rgb "#9aa9c9" t
      150 with lines dt 2 lc rgb "black" title "limit", -150 with lines dt 2 lc rgb "black" notitle
 set autoscale
 set xtics autofreq
-set key top right
+set key inside top right
 
 # Trim transfer
 set output pictures."/trim_transfer.png"
