@@ -2,7 +2,7 @@
 
 islet is a self-calibrating precision operational amplifier macro for the analog front end of a microcontroller, in IHP SG13G2. At power-up it nulls its own input offset by steering binary-weighted trim currents into taps of its input stage's rppd loads, found by a successive-approximation search of eight comparator decisions. It holds the code while it is powered down between conversions and wakes already nulled. A test pin runs the calibration and shifts the code out.
 
-Every block is transistors. The input pair with its tapped loads (islet_pair) and the trim array (islet_trim) are laid out common-centroid in Magic, and every bench of the whole IP simulates their extraction. The other four leaves are schematics with estimated wire loads, and the whole IP calibrates and meets every binding row of the specification at every corner and mismatch sample. A real-number SystemVerilog model of the whole IP (model/) takes its parameters from block simulations at each corner, and the calibration logic is verified around it and taken through the stock OpenROAD flow.
+Every block is transistors. The input pair with its tapped loads (islet_pair) and the trim array (islet_trim) are laid out common-centroid in Magic, and every bench of the whole IP simulates their extraction. The other four leaves are schematics with estimated wire loads, and the whole IP calibrates and meets every binding row of the specification at every corner and mismatch sample. A real-number SystemVerilog model of the whole IP (model/) takes its parameters from block simulations at each corner, and the calibration logic is tested in a self-checking testbench around it and taken through the stock OpenROAD flow.
 
 The datasheet is [doc/datasheet.rst](doc/datasheet.rst). It is written for you as a user of the IP and has the electrical table at each corner and the main curves.
 
