@@ -124,7 +124,9 @@ Findings on the plan
      - low
      - Range stated at each corner in the datasheet, and the untrimmed sigma
        budgeted at 1.0 mV with the second stage.
-     - Now: the raw bench with 8 mismatch samples at every corner.
+     - The raw bench with 8 mismatch samples at every corner, and the
+       model's record of every code at each corner (doc/records.rst), which
+       gives a range of 10.1 mV at ss_cold, stated in the datasheet.
 
 Findings of a second review
 ---------------------------
