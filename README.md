@@ -28,7 +28,7 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst). It is written for you a
 
 ## Results
 
-The figures below come from the run of `signoff run signoff/islet.toml` that `.ci/run` made on a clean clone of commit 815f7e9, with islet_pair and islet_trim extracted from their layout and the other leaves on the schematic with estimated wire loads. An earlier run on commit 60c700e gave the same figures for every row but the drift, whose deck changed after it. The verdict of that run was SIGNOFF OPEN, with every open item in `signoff/pending`. Each offset includes three sigma of the decision noise, taken from .noise with the amplifier in the preset state at the same corner (46.7 uV at tt, 42.9 at ss_cold, 47.6 at ff_hot). The rows marked as the project's own are not in the specification.
+The figures below come from the run of `signoff run signoff/islet.toml` that `.ci/run` made on a clean clone of commit 26858b0, with islet_pair and islet_trim extracted from their layout and the other leaves on the schematic with estimated wire loads. Every row of the specification and of the project's own was met there, and the runs on commits 815f7e9 and 945dd04 gave the same figures for the rows that they had. The run's one failed item was the planted logic fault, whose bench then gave no figure; commit beb4a72 fixed that (doc/notes/logic_bench_exit.rst). Each offset includes three sigma of the decision noise, taken from .noise with the amplifier in the preset state at the same corner (46.7 uV at tt, 42.9 at ss_cold, 47.6 at ff_hot). The rows marked as the project's own are not in the specification. The datasheet has the same figures at each corner.
 
 | row | limit | result | worst at | status |
 |---|---|---|---|---|
@@ -51,10 +51,17 @@ The figures below come from the run of `signoff run signoff/islet.toml` that `.c
 | trim step error 63 to 64, 8 samples at each corner | reported | 11.9 to 32.8 uV | | |
 | offset drift, -40 to 85 C, 8 samples at tt (stretch) | at most 1 uV/C | 0.61 to 4.04 uV/C | tt sample 3 | missed |
 | input noise density at 10 kHz (stretch) | at most 30 nV/rtHz | 29.0 to 34.3 nV/rtHz | ff_hot | missed at tt and ff_hot |
+| test-mode shift-out, bits that differ from the trim code, 3 samples at tt (own) | 0 | 0 | | met |
+| model against transistors, wake-up time (model_agreement) | at most 15 % | 4.8 to 9.5 % | ff_hot | met |
+| wake-up of the model (own) | at most 2 us | 0.73 to 1.77 us | ss_cold | met |
+| trim range of the model at tt (own) | at least 12 mV | 12.69 mV | tt | met |
+| failed checks of the logic testbenches around the model and the controller (logic_bench) | 0 | 0 | | met |
 | unknown logic outputs after reset (Icarus) | 0 | 0 | | met |
-| model agreement, logic bench around the model, flow rows | | not built yet | | open |
+| routed logic, violations (flow_violations) | 0 | 0 | | met |
+| routed logic, worst setup slack, slow and fast, 5 % derate (flow_setup) | at least 0 ns | 61.39 ns | | met |
+| routed logic, worst hold slack, slow and fast, 5 % derate (flow_hold) | at least 0 ns | 0.13 ns | | met |
 
-The two drawn leaves have configurations of their own, each with one row of the project's own. Both ended SIGNOFF PASS with zero DRC errors and an LVS match in the same `.ci/run` of commit 815f7e9.
+The two drawn leaves have configurations of their own, each with one row of the project's own. Both ended SIGNOFF PASS with zero DRC errors and an LVS match in the same `.ci/run` of commit 26858b0.
 
 | leaf | row | limit | result | area | wiring |
 |---|---|---|---|---|---|
