@@ -68,7 +68,7 @@ The two drawn leaves have configurations of their own, each with one row of the 
 | islet_pair | stage-one pole at ff_hot | at least 32 MHz | 32.4 MHz | 10322 um2 | 618 fF |
 | islet_trim | step error at the carries 15 to 16 and 31 to 32, 8 samples at each corner | at most 0.3 LSB | 0.04 to 0.17 LSB | 6258 um2 | 517 fF |
 
-`make cal` on commit fdcd6f9 printed an offset of +71.0 uV before calibration (raw bench, code zero, nominal devices) and -27.6 uV after, code +1, with 46.7 uV of decision noise, so an offset figure of 74.3 uV, and 17.12 us from enable to the final code.
+`make cal` on commit fdcd6f9 printed an offset of +71.0 uV before calibration (raw bench, code zero, nominal devices) and -27.6 uV after, code +1, with 46.7 uV of decision noise, so an offset figure of 74.3 uV, and 17.12 us from enable to the final code. `make cal CORNER=ff_hot SAMPLE=2` on commit 6c79f2f printed +584.0 uV before and -14.3 uV after, code +5, with 46.7 uV of decision noise, and 17.11 us, in 2 min 55 s.
 
 The crossings of the specification's ranges were run outside CI with `make crossings`; every block works there and the results are in doc/crossings.rst. The pictures of the two leaves are doc/islet_pair.png and doc/islet_trim.png.
 
@@ -172,4 +172,4 @@ A few changes from the block plan are worth knowing. The preset runs the amplifi
 
 A cal run at tt with nominal devices and the pair and trim extracted took 64.4 s on one ngspice thread, its .noise step included (`make cal`, commit fdcd6f9). A run stays under the 3 minutes allowed because the clock is a smooth source that sets no breakpoints and the time step is bounded at 50 ns.
 
-`signoff run signoff/islet.toml` made 103 simulation runs for the specification's rows and the project's own (27 cal, 24 raw, 24 trim_step, 8 drift, 4 current, 3 each of bias, loop, preset_loop, noise and wake, and the logic test) and 3 loop runs for the planted fault. It took 12 min 36 s on 8 cores (96 min of CPU time) on commit 60c700e. `.ci/run` on a clean clone of commit 815f7e9 with an empty HOME, which also runs the own tests and the configurations of the two drawn leaves, took 14 min 41 s in all, against the 30 minutes allowed. The longest of its 27 cal runs took 89 s (ss_cold sample 4, from the times at which its deck and its log were written).
+`signoff run signoff/islet.toml` on commit 26858b0 made 110 simulation runs for the specification's rows and the project's own (27 cal, 24 raw, 24 trim_step, 8 drift, 4 current, 3 each of bias, loop, preset_loop, noise, wake and test_mode), 3 runs of the model bench, one of the logic bench and one of the flow, in 14 min 7 s on 8 cores, and then the three planted faults of that configuration in 3 min 30 s. `.ci/run` on a clean clone of that commit with an empty HOME, which also runs the own tests and the configurations of the two drawn leaves, took 18 min 52 s in all, against the 30 minutes allowed. From the times at which each run's deck and log were written, the longest cal run took 77 s (ss_cold sample 4), the longest test_mode run 121 s and the longest model run 116 s (ss_cold, 70 to 80 s of it the transistors' wake).
