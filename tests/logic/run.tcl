@@ -23,11 +23,11 @@ if {[llength $models] == 0} {
 
 # compile and run one testbench, echoing each line as it comes
 proc simulate {name sources} {
-    global outdir
+    global outdir root
     set image $outdir/$name.vvp
     file delete -force $image
     puts "logic tests: compiling $name"
-    if {[catch {exec iverilog -g2012 -Wall -o $image {*}$sources 2>@1} log]} {
+    if {[catch {exec iverilog -g2012 -Wall -I $root/tests/logic -o $image {*}$sources 2>@1} log]} {
         puts $log
         give_up "iverilog failed on $name"
     }

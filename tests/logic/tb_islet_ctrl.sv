@@ -34,6 +34,7 @@ module tb_islet_ctrl;
   int         failures = 0;
   int         unknown = 0;
   int         case_failures;
+  int         cases = 0;
 
   islet_ctrl dut (.*);
 
@@ -86,40 +87,7 @@ module tb_islet_ctrl;
   always @(clk or en or test or bias_ok or cmp or rst_n)
     if (watch_unknown) #1 count_unknown();
 
-  // report checks
-  task automatic check(input bit ok, input string what);
-    if (!ok) begin
-      failures++;
-      $display("    check failed at %0d ns: %s", $time, what);
-    end
-  endtask
-
-  task automatic begin_case(input string name);
-    case_failures = failures;
-    $display("case %s", name);
-  endtask
-
-  task automatic end_case(input string name);
-    if (failures == case_failures) $display("  pass %s", name);
-    else $display("  FAIL %s (%0d checks)", name, failures - case_failures);
-  endtask
-
-  // step the clock
-  task automatic next_edge();
-    @(posedge clk);
-    #1;
-  endtask
-
-  task automatic mid_cycle();
-    @(negedge clk);
-    #1;
-  endtask
-
-  task automatic stop_clock();
-    @(negedge clk);
-    clock_on = 1'b0;
-    #1;
-  endtask
+  `include "bench_steps.svh"
 
   task automatic start_clock();
     clock_on = 1'b1;
