@@ -25,7 +25,7 @@ proc read_file {path} {
 
 # Read a printed figure from a log
 proc read_figure {text name path} {
-    if {![regexp -line "^$name = (\\S+)\$" $text match value] || ![string is double -strict $value]} {
+    if {![regexp -line "^$name = (\\S+)\$" $text match value] || ![regexp {^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
         fail "no figure $name in $path"
     }
     return $value

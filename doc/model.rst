@@ -145,10 +145,9 @@ islet_model.lsb_uv          LSB at the input, µV
 Running it
 ----------
 
-You compile the model with ``make model``, which writes
-``build/model/islet_model.vvp`` and the wake testbench
-``build/model/tb_wake.vvp`` (part of ``make all``). The model bench runs at
-one corner with::
+You compile the model with ``make model`` (part of ``make all``), which writes
+``build/model/islet_model.vvp``. The model bench compiles its own image with
+the wake testbench in its run folder, and runs at one corner with::
 
     signoff sim signoff/islet.toml model --corner tt
 

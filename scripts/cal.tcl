@@ -54,7 +54,7 @@ proc read_figures {bench names {log_name run.log}} {
     set text [read $handle]
     close $handle
     foreach name $names {
-        if {![regexp -line "^$name = (\\S+)\$" $text match value] || ![string is double -strict $value]} {
+        if {![regexp -line "^$name = (\\S+)\$" $text match value] || ![regexp {^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
             puts stderr "cal: no figure $name in $log"
             exit 1
         }

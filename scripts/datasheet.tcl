@@ -3,31 +3,13 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
+source scripts/records_measure.tcl
 set out build/datasheet
 set corners {tt ss_cold ff_hot}
 
 proc fail {message} {
     puts stderr "datasheet: $message"
     exit 1
-}
-
-proc read_file {path} {
-    if {![file exists $path]} {
-        fail "$path is missing"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-# Read a printed figure from a run log
-proc read_figure {path name} {
-    set text [read_file $path]
-    if {![regexp -line "^$name = (\\S+)\$" $text match value] || ![string is double -strict $value]} {
-        fail "no figure $name in $path"
-    }
-    return $value
 }
 
 proc copy_data {from to} {
@@ -85,8 +67,12 @@ set index 0
 foreach corner $corners {
     for {set sample 1} {$sample <= 8} {incr sample} {
         set run ${corner}_sample_$sample
-        set before [read_figure $runs/raw/$run/run.log signed_uv]
-        set after [read_figure $runs/cal/$run/run.log after_uv]
+        if {[catch {read_figure $runs/raw/$run/run.log signed_uv} before]} {
+            fail $before
+        }
+        if {[catch {read_figure $runs/cal/$run/run.log after_uv} after]} {
+            fail $after
+        }
         puts $table [format "%d %d %.2f %.2f" $index $sample $before $after]
     }
     incr index

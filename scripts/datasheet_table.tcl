@@ -70,7 +70,7 @@ while {[gets $handle line] >= 0} {
     }
     lassign $fields name where value
     set corner [lindex $where 0]
-    if {![string is double -strict $value] || $corner ni $corners} {
+    if {![regexp {^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?$} $value] || $corner ni $corners} {
         fail "$values_path: cannot read $line"
     }
     dict lappend values $name,$corner $value

@@ -174,18 +174,8 @@ foreach {code value} $codes {
 
 # Compare, and take the trim range from the model's residuals
 lassign [model::wake_error $model_us $transistor_us] error_pct worst_code
-set slowest 0.0
-dict for {code wake} $model_us {
-    if {$wake > $slowest} {
-        set slowest $wake
-    }
-}
-set transistor_slowest 0.0
-dict for {code wake} $transistor_us {
-    if {$wake > $transistor_slowest} {
-        set transistor_slowest $wake
-    }
-}
+set slowest [model::slowest $model_us]
+set transistor_slowest [model::slowest $transistor_us]
 if {[catch {model::trim_range [dict get $residual zero] [dict get $residual plus] \
         [dict get $residual minus]} trim_figures]} {
     give_up "trim range: $trim_figures"

@@ -13,23 +13,22 @@ if {[auto_execok iverilog] eq ""} {
     fail "iverilog is not installed"
 }
 
-# Compile the model alone, then with its wake testbench
+# Compile the model with its logic
+# The model bench compiles its own image with the wake testbench in its run
+# folder, so this build only checks the sources.
 set sources [concat [list $root/rtl/islet_ctrl.sv] [lsort [glob $root/model/*.sv]]]
 file mkdir $outdir
-foreach {image top extra} [list islet_model.vvp islet_model {} \
-        tb_wake.vvp tb_wake [list $root/benches/model/tb_wake.sv]] {
-    set path $outdir/$image
-    file delete -force $path
-    puts "model: compiling $image"
-    if {[catch {exec iverilog -g2012 -Wall -s $top -o $path {*}$sources {*}$extra 2>@1} log]} {
-        puts stderr $log
-        fail "iverilog failed"
-    }
-    if {$log ne ""} {
-        puts $log
-    }
-    if {![file exists $path]} {
-        fail "iverilog wrote no $path"
-    }
+set path $outdir/islet_model.vvp
+file delete -force $path
+puts "model: compiling islet_model.vvp"
+if {[catch {exec iverilog -g2012 -Wall -s islet_model -o $path {*}$sources 2>@1} log]} {
+    puts stderr $log
+    fail "iverilog failed"
 }
-puts "model: wrote $outdir"
+if {$log ne ""} {
+    puts $log
+}
+if {![file exists $path]} {
+    fail "iverilog wrote no $path"
+}
+puts "model: wrote $path"

@@ -14,7 +14,7 @@ proc model::read_figures {text names} {
             error "no single figure $name"
         }
         set value [lindex $values 1]
-        if {![string is double -strict $value]} {
+        if {![regexp {^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
             error "figure $name is not a number: $value"
         }
         dict set figures $name [expr {double($value)}]
@@ -34,7 +34,7 @@ proc model::read_wave {text} {
         }
         set row [list [lindex $fields 0] [lindex $fields 1] [lindex $fields end]]
         foreach value $row {
-            if {![string is double -strict $value]} {
+            if {![regexp {^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
                 error "waveform value is not a number: $line"
             }
         }
@@ -131,6 +131,23 @@ proc model::wake_error {model_us transistor_us} {
         }
     }
     return [list $worst $worst_code]
+}
+
+# Slowest wake of a dict of code and time
+proc model::slowest {wake_us} {
+    if {[dict size $wake_us] == 0} {
+        error "no wake times"
+    }
+    set slowest ""
+    dict for {code wake} $wake_us {
+        if {![regexp {^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?$} $wake]} {
+            error "wake at code $code is not a number"
+        }
+        if {$slowest eq "" || $wake > $slowest} {
+            set slowest $wake
+        }
+    }
+    return $slowest
 }
 
 # Trim range at the input (the smaller side at full code) and mean LSB, from residuals in uV

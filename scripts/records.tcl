@@ -20,19 +20,6 @@ proc fail {message} {
     exit 1
 }
 
-proc read_figure {path name} {
-    if {![file exists $path]} {
-        fail "$path is missing"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    if {![regexp -line "^$name = (\\S+)\$" $text match value] || ![string is double -strict $value]} {
-        fail "no figure $name in $path"
-    }
-    return $value
-}
-
 # Check the tools
 foreach tool {signoff iverilog vvp} {
     if {[auto_execok $tool] eq ""} {
@@ -64,7 +51,10 @@ foreach corner $corners {
     if {![file exists $parameters($corner)]} {
         fail "$parameters($corner) is missing"
     }
-    set noise_uv($corner) [expr {[read_figure $out/runs/spec/cal/$corner/post.log decision_uv] / 3.0}]
+    if {[catch {read_figure $out/runs/spec/cal/$corner/post.log decision_uv} decision_uv]} {
+        fail $decision_uv
+    }
+    set noise_uv($corner) [expr {$decision_uv / 3.0}]
     puts [format "records: %s decision noise %.1f uV rms" $corner $noise_uv($corner)]
 }
 

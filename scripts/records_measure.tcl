@@ -1,5 +1,20 @@
 # Measurements of the model records
 
+# Read one figure printed as "name = number" in a run log
+# A plain decimal pattern, because string is double also takes nan, inf and hex.
+proc read_figure {path name} {
+    if {![file exists $path]} {
+        error "$path is missing"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line "^$name = (\\S+)\$" $text match value] || ![regexp {^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+        error "no figure $name in $path"
+    }
+    return $value
+}
+
 # Read rows of numbers, skipping comments; a short or garbled row is an error
 proc read_rows {path columns} {
     if {![file exists $path]} {
@@ -19,7 +34,7 @@ proc read_rows {path columns} {
             error "$path line $number has [llength $line] fields, not $columns"
         }
         foreach field $line {
-            if {![string is double -strict $field]} {
+            if {![regexp {^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?$} $field]} {
                 close $handle
                 error "$path line $number: $field is not a number"
             }

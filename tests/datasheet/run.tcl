@@ -90,6 +90,7 @@ proc write_csv {name lines} {
 }
 write_csv values.csv $lines
 write_csv garbled.csv [concat [lrange $lines 0 4] [list "offset,tt sample 4,nan?,uV,schematic"]]
+write_csv nan.csv [concat [lrange $lines 0 4] [list "offset,tt sample 4,nan,uV,schematic"]]
 write_csv no_header.csv [lrange $lines 1 end]
 write_csv missing_row.csv [lsearch -all -inline -not -glob $lines wake,*]
 file delete -force $cases/absent.csv
@@ -112,6 +113,7 @@ expect "a stretch row says so" {[string match "*(stretch)" [lindex [row_cells $t
 puts "datasheet tests: broken runs"
 foreach {name csv} {
     "a figure that is not a number" garbled.csv
+    "a figure of nan" nan.csv
     "a file without its header" no_header.csv
     "a row with no figure" missing_row.csv
     "a missing file" absent.csv

@@ -39,6 +39,7 @@ check "figures read" {[near [dict get $figures a1] 14.77 1e-9] && [near [dict ge
 fails "missing figure" {model::read_figures $log {a1 pole_mhz}} "no single figure pole_mhz"
 fails "empty figure" {model::read_figures "a1 = \n" {a1}} "no single figure a1"
 fails "garbled figure" {model::read_figures "a1 = 1.2.3\n" {a1}} "figure a1 is not a number*"
+fails "figure of nan" {model::read_figures "a1 = nan\n" {a1}} "figure a1 is not a number*"
 fails "repeated figure" {model::read_figures "a1 = 1\na1 = 2\n" {a1}} "no single figure a1"
 
 # Build a waveform: release at 1 us, out settles from start to final with tau from t0
@@ -97,6 +98,10 @@ lassign [model::wake_error {plus 2.0 zero 1.3} {plus 2.1 zero 1.0}] worst code
 check "worst error, other order" {[near $worst 30.0 0.001] && $code eq "zero"}
 lassign [model::wake_error {zero 0.7} {zero 1.0}] worst code
 check "model faster than the transistors counts too" {[near $worst 30.0 0.001]}
+check "slowest wake last" {[model::slowest {zero 0.95 plus 0.96 minus 1.73}] == 1.73}
+check "slowest wake first" {[model::slowest {minus 1.73 plus 0.96 zero 0.95}] == 1.73}
+fails "no wake times" {model::slowest {}} "no wake times"
+fails "a garbled wake time" {model::slowest {zero 0.95 plus none}} "*not a number"
 fails "codes differ" {model::wake_error {zero 1.0} {plus 1.0}} "no model wake at code plus"
 fails "no codes" {model::wake_error {} {}} "*codes*"
 fails "zero transistor wake" {model::wake_error {zero 1.0} {zero 0.0}} "*not positive"

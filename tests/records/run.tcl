@@ -82,6 +82,12 @@ lassign [calibration_yield {{0 150.0} {1 -150.0}} 150.0] share good
 expect "the limit itself is within" $good 2 0
 expect_error "yield of nothing" {calibration_yield {} 150.0}
 
+puts "records tests: reading a figure"
+expect "a figure of a run log" [read_figure $cases/run.log decision_uv] 46.7152 1e-9
+expect_error "a figure not in the log" {read_figure $cases/run.log vos_uv}
+expect_error "a figure that is not a number" {read_figure $cases/run.log after_uv}
+expect_error "a missing log" {read_figure $cases/absent.log decision_uv}
+
 puts "records tests: reading rows"
 set rows [read_rows $cases/calibrations.dat 4]
 expect "rows read" [llength $rows] 3 0

@@ -520,6 +520,9 @@ script cal_noise_cut_log [list cal_noise_setup {rnoise 23.1k bad 0} "after_uv = 
 script cal_noise_empty_figure [list cal_noise_setup {rnoise 23.1k bad 0} "transient_uv = \nt_us = 13.304\n" 1] {
     fails decision_uv vos_uv
 }
+script cal_noise_nan_figure [list cal_noise_setup {rnoise 23.1k bad 0} "transient_uv = nan\nt_us = 13.304\n" 1] {
+    fails decision_uv vos_uv
+}
 script cal_noise_no_header_end [list cal_noise_setup {rnoise 23.1k bad 0} $cal_log 0] {
     fails decision_uv vos_uv
 }
@@ -567,6 +570,11 @@ script cal_script_cut_log [list replay_setup cal.tcl [dict merge $cal_logs {
 }
 script cal_script_garbled_figure [list replay_setup cal.tcl [dict merge $cal_logs {
     cal.run.log "transient_uv = 27.6\nt_us = \nafter_uv = -27.6\ncode = 1\nsaturated = 0\n"
+}]] {
+    fails_with {no figure t_us}
+}
+script cal_script_inf_figure [list replay_setup cal.tcl [dict merge $cal_logs {
+    cal.run.log "transient_uv = 27.6\nt_us = inf\nafter_uv = -27.6\ncode = 1\nsaturated = 0\n"
 }]] {
     fails_with {no figure t_us}
 }
