@@ -28,7 +28,7 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst). It is written for you a
 
 ## Results
 
-The figures below come from the run of `signoff run signoff/islet.toml` that `.ci/run` made on a clean clone of commit 26858b0, with islet_pair and islet_trim extracted from their layout and the other leaves on the schematic with estimated wire loads. Every row of the specification and of the project's own was met there, and the runs on commits 815f7e9 and 945dd04 gave the same figures for the rows that they had. The run's one failed item was the planted logic fault, whose bench then gave no figure; commit beb4a72 fixed that (doc/notes/logic_bench_exit.rst). `.ci/run` on a clean clone of commit 414b854 then ended SIGNOFF PASS on all three configurations, the planted faults caught, with the same figures, in 16 min 25 s. Each offset includes three sigma of the decision noise, taken from .noise with the amplifier in the preset state at the same corner (46.7 uV at tt, 42.9 at ss_cold, 47.6 at ff_hot). The rows marked as the project's own are not in the specification. The datasheet has the same figures at each corner.
+The figures below come from the run of `signoff run signoff/islet.toml` that `.ci/run` made on a clean clone of commit 26858b0, with islet_pair and islet_trim extracted from their layout and the other leaves on the schematic with estimated wire loads. Every row of the specification and of the project's own was met there, and the runs on commits 815f7e9 and 945dd04 gave the same figures for the rows that they had. The run's one failed item was the planted logic fault, whose bench then gave no figure; commit beb4a72 fixed that (doc/notes/logic_bench_exit.rst). `.ci/run` on a clean clone of commit 414b854 then ended SIGNOFF PASS on all three configurations, the planted faults caught, with the same figures, in 16 min 25 s, and so did the run on commit f1b4b8c, in 18 min 22 s. Each offset includes three sigma of the decision noise, taken from .noise with the amplifier in the preset state at the same corner (46.7 uV at tt, 42.9 at ss_cold, 47.6 at ff_hot). The rows marked as the project's own are not in the specification. The datasheet has the same figures at each corner.
 
 | row | limit | result | worst at | status |
 |---|---|---|---|---|
