@@ -18,26 +18,22 @@ T {4 uA, 0.8 of the
 T {10 um2 for offset, about
 25 fF at the input} 440 -200 0 0 0.2 0.2 {}
 T {matched to M1} 705 -260 0 0 0.2 0.2 {}
-T {holds pa at vss
-outside cal} 240 345 0 0 0.2 0.2 {}
 T {long diode load, gain
 about 4 over M1} 440 345 0 0 0.2 0.2 {}
 T {matched to M3} 670 340 0 0 0.2 0.2 {}
-T {holds pb at vss
-outside cal} 840 345 0 0 0.2 0.2 {}
 T {M13 and M14 reset the
 latch while strobe is low} 1150 -400 0 0 0.2 0.2 {}
-T {x1 and x2 reset through M9
-and M10, with no PMOS of
-their own, whose channel charge
-lifted them 0.5 V above vdd
-as strobe rose} 820 -330 0 0 0.2 0.2 {}
+T {no tail switch and no reset
+devices of their own: M7 and M8
+conduct through M9 and M10
+in reset, so x1 and x2 never
+float, and a switched channel
+cannot lift them past vdd} 820 -330 0 0 0.2 0.2 {}
 T {M9 to M12
 cross-coupled} 1700 -40 0 0 0.2 0.2 {}
 T {mirrors twice
 the M3 current} 1400 130 0 0 0.2 0.2 {}
 T {matched to M7} 2100 140 0 0 0.2 0.2 {}
-T {latch tail} 1900 440 0 0 0.2 0.2 {}
 T {M17 to M20 put equal
 loads on o1 and o2} 2760 -150 0 0 0.2 0.2 {}
 T {three in series} 3360 -360 0 0 0.2 0.2 {}
@@ -85,16 +81,6 @@ N 620 330 620 600 {lab=vss}
 N 620 300 620 330 {lab=vss}
 N 660 300 660 220 {lab=pb}
 N 660 220 620 220 {lab=pb}
-N 220 270 220 150 {lab=pa}
-N 220 150 420 150 {lab=pa}
-N 220 330 220 600 {lab=vss}
-N 220 300 230 300 {lab=vss}
-N 230 300 230 600 {lab=vss}
-N 820 270 820 150 {lab=pb}
-N 820 150 620 150 {lab=pb}
-N 820 330 820 600 {lab=vss}
-N 820 300 830 300 {lab=vss}
-N 830 300 830 600 {lab=vss}
 N 1370 -530 1370 -600 {lab=vdd}
 N 1370 -500 1380 -500 {lab=vdd}
 N 1380 -500 1380 -600 {lab=vdd}
@@ -106,7 +92,7 @@ N 1580 -470 1580 -130 {lab=o1}
 N 1580 -70 1580 120 {lab=x1}
 N 1580 -100 1575 -100 {lab=vss}
 N 1575 -100 1575 -45 {lab=vss}
-N 1580 180 1580 300 {lab=st}
+N 1580 180 1580 600 {lab=vss}
 N 1580 150 1575 150 {lab=vss}
 N 1575 150 1575 205 {lab=vss}
 N 2020 -530 2020 -600 {lab=vdd}
@@ -116,7 +102,7 @@ N 2020 -470 2020 -130 {lab=o2}
 N 2020 -70 2020 120 {lab=x2}
 N 2020 -100 2030 -100 {lab=vss}
 N 2030 -100 2030 -45 {lab=vss}
-N 2020 180 2020 300 {lab=st}
+N 2020 180 2020 600 {lab=vss}
 N 2020 150 2030 150 {lab=vss}
 N 2030 150 2030 205 {lab=vss}
 N 2230 -530 2230 -600 {lab=vdd}
@@ -131,11 +117,6 @@ N 1950 -500 1950 -100 {lab=o1}
 N 1950 -100 1980 -100 {lab=o1}
 N 1650 -300 2020 -300 {lab=o2}
 N 1580 -260 1950 -260 {lab=o1}
-N 1580 300 2020 300 {lab=st}
-N 1800 420 1800 300 {lab=st}
-N 1800 480 1800 600 {lab=vss}
-N 1800 450 1810 450 {lab=vss}
-N 1810 450 1810 600 {lab=vss}
 N 2720 -530 2720 -600 {lab=vdd}
 N 2720 -500 2730 -500 {lab=vdd}
 N 2730 -500 2730 -600 {lab=vdd}
@@ -235,13 +216,6 @@ C {lab_pin.sym} 660 -250 0 1 {name=l9 lab=inn}
 C {lab_wire.sym} 620 0 0 0 {name=l10 lab=pb}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 300 0 0 {name=M3 w=2u l=8u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 640 300 0 1 {name=M4 w=2u l=8u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 300 0 0 {name=M5 w=0.5u l=0.45u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 180 300 0 0 {name=l11 lab=cal_n}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 300 0 0 {name=M6 w=0.5u l=0.45u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 780 300 0 0 {name=l12 lab=cal_n}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1780 450 0 0 {name=MST w=2u l=0.45u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 1760 450 0 0 {name=l13 lab=strobe}
-C {lab_wire.sym} 1700 300 0 0 {name=l14 lab=st}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 150 0 1 {name=M7 w=2u l=4u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
 C {lab_pin.sym} 1620 150 0 1 {name=l15 lab=pa}
 C {lab_pin.sym} 1575 205 0 0 {name=l16 lab=vss}
