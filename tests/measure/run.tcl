@@ -94,6 +94,8 @@ proc figures_of {text} {
 }
 
 # Judge a run against its expected figures, or against a failure
+# "rejects PATTERN FIGURE..." asks for a non-zero exit, a line that gives the
+# reason, and none of the figures.
 proc judge {name status output expect} {
     set problems {}
     set figures [figures_of $output]
@@ -109,6 +111,18 @@ proc judge {name status output expect} {
         }
         if {$status == 0 && [llength $expect] == 1} {
             lappend problems "exit 0"
+        }
+    } elseif {[lindex $expect 0] eq "rejects"} {
+        if {$status == 0} {
+            lappend problems "exit 0"
+        }
+        if {![regexp -line [lindex $expect 1] $output]} {
+            lappend problems "no line like '[lindex $expect 1]'"
+        }
+        foreach figure [lrange $expect 2 end] {
+            if {[dict exists $figures $figure]} {
+                lappend problems "printed $figure = [dict get $figures $figure]"
+            }
         }
     } elseif {[lindex $expect 0] in {lines fails_with}} {
         if {($status == 0) != ([lindex $expect 0] eq "lines")} {

@@ -613,3 +613,197 @@ script crossings_wrong_corner [list replay_setup crossings.tcl [dict replace $cr
     fails_with
     {^ls ss_cold_bcs: no figures}
 }
+
+# Stress measurement
+# The known waveform below gives, against the higher supply at each point:
+# kick 2.45 V above at 0.5 us (vdd 1.65 V there), pull 0.7 V below at 2 us,
+# l3 0.35 V below at 1 us, and c3 0.3 V above vdd_logic at 3 us, where vdd
+# has dipped to 1.0 V. The thermal node, the model's inner node and the
+# current would be the worst if they were taken for circuit nodes. xm1 sees
+# 4.1 V from d to b at 0.5 us and xm2 4.0 V from s to d at 2 us; xp0 sees
+# 1.55 V and xn0 1.45 V at 1 us. The MIM capacitor's plus terminal is xdut.a,
+# through its series resistor.
+set stress_times {0 0.5e-6 1e-6 2e-6 3e-6}
+set stress_waves {
+    i(vdd) {current {0 -5 -5 -5 -5}}
+    v(vdd) {voltage {0 1.65 3.3 3.3 1.0}}
+    v(vdd_logic) {voltage {0 0.6 1.2 1.2 1.2}}
+    v(xdut.kick) {voltage {0 4.1 3.3 0 0}}
+    v(xdut.pull) {voltage {0 0 0 -0.7 0}}
+    v(xdut.c3) {voltage {0 0 0 0 1.5}}
+    v(xdut.a) {voltage {0 0.2 0 0.1 0}}
+    v(xdut.b) {voltage {0 0 0 2.5 0}}
+    v(xdut.gate) {voltage {0 1.65 3.3 1.0 1.0}}
+    v(xdut.l1) {voltage {0 0 1.45 0 0}}
+    v(xdut.l2) {voltage {0 0 0.6 0 0}}
+    v(xdut.l3) {voltage {0 0 -0.35 0 0}}
+    v(xdut.xc1.1) {voltage {0 0.2 0 0.1 0}}
+    v(xdut.xr1.dt) {voltage {9 9 9 9 9}}
+    v(n.xdut.xm1.nsg13_hv_nmos#bi) {voltage {50 50 50 50 50}}
+}
+
+# Write a binary raw file as ngspice does
+# count, when given, replaces the variable count of the header.
+proc write_waveform {path times waves {count ""}} {
+    set header "Title: stress case\nDate: none\nPlotname: Transient Analysis\nFlags: real\n"
+    if {$count eq ""} {
+        set count [expr {[dict size $waves] + 1}]
+    }
+    append header "No. Variables: $count\nNo. Points: [llength $times]\nVariables:\n\t0\ttime\ttime\n"
+    set index 0
+    dict for {name wave} $waves {
+        append header "\t[incr index]\t$name\t[lindex $wave 0]\n"
+    }
+    append header "Binary:\n"
+    set data {}
+    set point 0
+    foreach time $times {
+        set row [list $time]
+        dict for {name wave} $waves {
+            lappend row [lindex $wave 1 $point]
+        }
+        append data [binary format q* $row]
+        incr point
+    }
+    set handle [open $path wb]
+    puts -nonewline $handle [encoding convertto iso8859-1 $header]$data
+    close $handle
+}
+
+# Fill a folder with the known device list and waveform, changed as asked
+# Options: waves (replaced waveforms), lines (added to the device list),
+# cut (bytes cut from the end of the waveform), count (the header's variable
+# count), drop (files to delete) and supplies.
+proc stress_setup {options dir} {
+    set waves $::stress_waves
+    if {[dict exists $options waves]} {
+        set waves [dict merge $waves [dict get $options waves]]
+    }
+    set count [expr {[dict exists $options count] ? [dict get $options count] : ""}]
+    write_waveform $dir/waveform.raw $::stress_times $waves $count
+    if {[dict exists $options cut]} {
+        set handle [open $dir/waveform.raw rb]
+        set data [read $handle]
+        close $handle
+        set handle [open $dir/waveform.raw wb]
+        puts -nonewline $handle [string range $data 0 end-[dict get $options cut]]
+        close $handle
+    }
+    set listing [read_text $::cases_dir/stress_known.lst]
+    if {[dict exists $options lines]} {
+        set listing [string map [list "    23 : .end" "[dict get $options lines]\n    23 : .end"] $listing]
+    }
+    write_text $dir/devices.lst $listing
+    if {[dict exists $options drop]} {
+        file delete $dir/[dict get $options drop]
+    }
+    set supplies [expr {[dict exists $options supplies] ? [dict get $options supplies] : {vdd vdd_logic}}]
+    set command [list tclsh $::root/scripts/stress.tcl -supplies $supplies -scope xdut waveform.raw devices.lst]
+    return [list $command {} $dir]
+}
+
+script stress_known [list stress_setup {}] {
+    lines
+    {^beyond_rails_v = 2\.4500$}
+    {^stress: worst node xdut\.kick, 2\.4500 V above the rails at 0\.5000 us$}
+    {^stress: +0\.7000 V below at +2\.0000 us  xdut\.pull$}
+    {^stress: +0\.3500 V below at +1\.0000 us  xdut\.l3$}
+    {^stress: +0\.3000 V above at +3\.0000 us  xdut\.c3$}
+    {^hv_mos_v = 4\.1000$}
+    {^stress: +4\.1000 V d-b at +0\.5000 us  xdut\.xm1 \(sg13_hv_nmos\), d on xdut\.kick, b on 0$}
+    {^stress: +4\.0000 V s-d at +2\.0000 us  xdut\.xm2 \(sg13_hv_pmos\), s on vdd, d on xdut\.pull$}
+    {^lv_mos_v = 1\.5500$}
+    {^stress: +1\.5500 V s-d at +1\.0000 us  xdut\.xlogic\.xbuf\.xp0 \(sg13_lv_pmos\)}
+    {^stress: +1\.4500 V d-s at +1\.0000 us  xdut\.xlogic\.xbuf\.xn0 \(sg13_lv_nmos\)}
+    {^rppd_v = 2\.5000$}
+    {^stress: +2\.5000 V 2-bn at +2\.0000 us  xdut\.xr1 \(rppd\)}
+    {^cmim_v = 3\.3000$}
+    {^stress: +3\.3000 V minus-plus at +1\.0000 us  xdut\.xc1 \(cap_cmim\), minus on vdd, plus on xdut\.a$}
+    {^capacitor_v = 4\.1000$}
+    {^resistor_v = 2\.4000$}
+    {^stress: 1 devices in resistor, worst first$}
+    {^xspice_v = 0\.6000$}
+    {^stress: 12 circuit nodes, 2 model and thermal nodes left out$}
+}
+script stress_node_below_worst [list stress_setup {waves {v(xdut.pull) {voltage {0 0 0 -2.6 0}}}}] {
+    lines
+    {^beyond_rails_v = 2\.6000$}
+    {^stress: worst node xdut\.pull, 2\.6000 V below the rails at 2\.0000 us$}
+    {^stress: +2\.4500 V above at +0\.5000 us  xdut\.kick$}
+    {^hv_mos_v = 5\.9000$}
+}
+# Against vdd alone, c3 would be 3.0 V above at 3 us
+script stress_later_node_worst [list stress_setup {waves {v(xdut.c3) {voltage {0 0 0 0 4.0}}}}] {
+    lines
+    {^beyond_rails_v = 2\.8000$}
+    {^stress: worst node xdut\.c3, 2\.8000 V above the rails at 3\.0000 us$}
+}
+script stress_second_device_worst [list stress_setup {waves {
+    v(xdut.pull) {voltage {0 0 0 -0.9 0}}
+    v(xdut.l1) {voltage {0 0 1.65 0 0}}
+}}] {
+    lines
+    {^hv_mos_v = 4\.2000$}
+    {^stress: +4\.2000 V s-d at +2\.0000 us  xdut\.xm2 \(sg13_hv_pmos\)}
+    {^lv_mos_v = 1\.6500$}
+    {^stress: +1\.6500 V d-s at +1\.0000 us  xdut\.xlogic\.xbuf\.xn0 \(sg13_lv_nmos\)}
+}
+set stress_figures {beyond_rails_v hv_mos_v lv_mos_v rppd_v cmim_v capacitor_v resistor_v xspice_v}
+script stress_no_waveform [list stress_setup {drop waveform.raw}] [list rejects {waveform.raw is missing} {*}$stress_figures]
+script stress_no_device_list [list stress_setup {drop devices.lst}] [list rejects {devices.lst is missing} {*}$stress_figures]
+script stress_cut_waveform [list stress_setup {cut 8}] [list rejects {holds 632 bytes of data, not 640} {*}$stress_figures]
+script stress_garbled_header [list stress_setup {count 17}] [list rejects {lists 16 variables, not 17} {*}$stress_figures]
+script stress_not_a_number [list stress_setup {waves {v(xdut.b) {voltage {0 0 NaN 2.5 0}}}}] \
+    [list rejects {garbled at point 2} {*}$stress_figures]
+script stress_unknown_device [list stress_setup {lines "    24 : q.xdut.q1 xdut.a xdut.b 0 npn13g2"}] \
+    [list rejects {line 20 has an unknown device: q\.xdut\.q1} {*}$stress_figures]
+script stress_unknown_model [list stress_setup {lines "    24 : n.xdut.xd1.nd1 xdut.a 0 xdut.xd1:diodevdd_2kv"}] \
+    [list rejects {line 20 has an unknown device: n\.xdut\.xd1} {*}$stress_figures]
+script stress_garbled_device_list [list stress_setup {lines "n.xdut.xm3.nsg13_hv_nmos xdut.a"}] \
+    [list rejects {line 20 is not a listing line} {*}$stress_figures]
+script stress_terminal_not_saved [list stress_setup {lines "    24 : n.xdut.xm3.nsg13_hv_nmos xdut.a xdut.gate xdut.lost 0 sg13g2_hv_nmos_psp w=1e-06"}] \
+    [list rejects {terminal s of xdut\.xm3, node xdut\.lost, is not in the waveform} {*}$stress_figures]
+script stress_supply_not_saved [list stress_setup {supplies {vdd vdd_core}}] \
+    [list rejects {the supply vdd_core is not in the waveform} {*}$stress_figures]
+
+# Stress bench and its post step
+# Runs the deck on the stand-in, then the post step, which must delete the
+# waveform. kick is 1.7 V above vdd, xm1 sees 5.0 V from d to s, and xm2
+# 1.5 V from s to d with vdd_logic at 0.6 V.
+proc stress_bench_setup {params dir} {
+    write_run_deck $dir benches/stress.sp stress.spice [dict merge {kick_peak 5.0 pull_low -0.9 stop_at 1} $params]
+    set handle [open $dir/.spiceinit a]
+    puts $handle "osdi '$::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi'"
+    close $handle
+    lassign [run_in $dir {ngspice -b run.sp}] status output
+    write_text $dir/run.log $output
+    set command [list sh -c {tclsh benches/stress_post.tcl && test ! -e "$SIGNOFF_DIR/stress.raw"}]
+    return [list $command [list SIGNOFF_DIR $dir] $::root]
+}
+script stress_bench_known [list stress_bench_setup {}] {
+    lines
+    {^beyond_rails_v = 1\.7000$}
+    {^stress: worst node xdut\.kick, 1\.7000 V above the rails at 3\.1000 us$}
+    {^stress: +0\.9000 V below at +0\.6000 us  xdut\.pull$}
+    {^hv_mos_v = 5\.0000$}
+    {^stress: +5\.0000 V d-s at +3\.1000 us  xdut\.xm1 \(sg13_hv_nmos\)}
+    {^lv_mos_v = 1\.5000$}
+    {^stress: +1\.5000 V s-d at +0\.6000 us  xdut\.xm2 \(sg13_lv_pmos\)}
+}
+script stress_bench_stopped [list stress_bench_setup {stop_at 12u}] \
+    [list rejects {stress\.lst is missing} {*}$stress_figures]
+
+# A waveform that ends before the deck's stop time
+proc stress_short_setup {dir} {
+    write_run_deck $dir benches/stress.sp stress.spice {kick_peak 5.0 pull_low -0.9 stop_at 1}
+    write_waveform $dir/stress.raw {0 5e-6 10e-6} {
+        v(vdd) {voltage {0 3.3 3.3}}
+        v(vdd_logic) {voltage {0 1.2 1.2}}
+        v(xdut.kick) {voltage {0 3.0 0}}
+    }
+    write_text $dir/stress.lst "\t* short\n\n     1 : * short\n     2 : c.xdut.c1 xdut.kick 0 1f\n"
+    set command [list sh -c {tclsh benches/stress_post.tcl; status=$?; test ! -e "$SIGNOFF_DIR/stress.raw" && exit $status}]
+    return [list $command [list SIGNOFF_DIR $dir] $::root]
+}
+script stress_bench_short_waveform stress_short_setup \
+    [list rejects {the waveform ends at 10 us, before the stop time 20 us} {*}$stress_figures]
