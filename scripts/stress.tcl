@@ -367,9 +367,10 @@ proc measure_stress {waveform devices thermal supplies vss scope} {
     }
 
     # Scan every point
-    set node_worst [lrepeat [llength $node_list] 0.0]
-    set node_point [lrepeat [llength $node_list] 0]
-    set node_side [lrepeat [llength $node_list] above]
+    set node_above [lrepeat [llength $node_list] 0.0]
+    set node_above_point [lrepeat [llength $node_list] 0]
+    set node_below [lrepeat [llength $node_list] 0.0]
+    set node_below_point [lrepeat [llength $node_list] 0]
     set device_worst [lrepeat [llength $measured] -1.0]
     set device_point [lrepeat [llength $measured] 0]
     set last_time -Inf
@@ -391,15 +392,13 @@ proc measure_stress {waveform devices thermal supplies vss scope} {
                 set value [lindex $values $index]
                 set above [expr {$value - $top}]
                 set below [expr {$bottom - $value}]
-                if {$above > [lindex $node_worst $position]} {
-                    lset node_worst $position $above
-                    lset node_point $position $point
-                    lset node_side $position above
+                if {$above > [lindex $node_above $position]} {
+                    lset node_above $position $above
+                    lset node_above_point $position $point
                 }
-                if {$below > [lindex $node_worst $position]} {
-                    lset node_worst $position $below
-                    lset node_point $position $point
-                    lset node_side $position below
+                if {$below > [lindex $node_below $position]} {
+                    lset node_below $position $below
+                    lset node_below_point $position $point
                 }
                 incr position
             }
@@ -419,11 +418,16 @@ proc measure_stress {waveform devices thermal supplies vss scope} {
         error "the waveform is garbled at point $point: $message"
     }
 
-    # Collect the nodes, worst first
+    # Collect the excursions, worst first
+    # A node can leave the rails on both sides, and each side is listed.
     set nodes {}
-    foreach name $node_names worst $node_worst point $node_point side $node_side {
-        set time [lindex [waveform_point $waveform $point] 0]
-        lappend nodes [list $worst $side $time $name]
+    foreach name $node_names above $node_above above_point $node_above_point below $node_below below_point $node_below_point {
+        if {$above > 0} {
+            lappend nodes [list $above above [lindex [waveform_point $waveform $above_point] 0] $name]
+        }
+        if {$below > 0} {
+            lappend nodes [list $below below [lindex [waveform_point $waveform $below_point] 0] $name]
+        }
     }
     set nodes [lsort -real -decreasing -index 0 $nodes]
 
@@ -450,7 +454,7 @@ proc measure_stress {waveform devices thermal supplies vss scope} {
     }
     set results [lmap entry [lsort -real -decreasing -index 0 $results] {lindex $entry 1}]
 
-    return [dict create nodes $nodes devices $results skipped $skipped internal $internal]
+    return [dict create nodes $nodes node_count [llength $node_list] devices $results skipped $skipped internal $internal]
 }
 
 # Check that a figure is a finite number
@@ -467,28 +471,32 @@ proc report_stress {result listed} {
     global group_figures
     set nodes [dict get $result nodes]
     set devices [dict get $result devices]
-    puts "stress: [llength $nodes] circuit nodes, [dict get $result internal] model and thermal nodes left out"
+    puts "stress: [dict get $result node_count] circuit nodes, [dict get $result internal] model and thermal nodes left out"
     puts "stress: [llength $devices] devices measured, [dict get $result skipped] XSPICE devices with fewer than two analog ports left out"
 
     # Check every figure before printing any
-    lassign [lindex $nodes 0] excursion side time name
-    finite $excursion "the largest node excursion"
     set groups {}
     foreach device $devices {
         finite [dict get $device voltage] "the voltage of [dict get $device name]"
         dict lappend groups [dict get $device group] $device
     }
+    foreach node $nodes {
+        finite [lindex $node 0] "the excursion of [lindex $node 3]"
+    }
 
     # Print the node excursions
-    puts [format "beyond_rails_v = %.4f" $excursion]
-    puts [format "stress: worst node %s, %.4f V %s the rails at %.4f us" $name $excursion $side [expr {$time * 1e6}]]
-    puts "stress: nodes beyond the rails, worst first"
-    foreach node [lrange $nodes 0 $listed-1] {
-        lassign $node excursion side time name
-        if {$excursion <= 0} {
-            break
+    if {[llength $nodes] == 0} {
+        puts "beyond_rails_v = 0.0000"
+        puts "stress: no node goes beyond the rails"
+    } else {
+        lassign [lindex $nodes 0] excursion side time name
+        puts [format "beyond_rails_v = %.4f" $excursion]
+        puts [format "stress: worst node %s, %.4f V %s the rails at %.4f us" $name $excursion $side [expr {$time * 1e6}]]
+        puts "stress: [llength $nodes] excursions beyond the rails, worst first"
+        foreach node [lrange $nodes 0 $listed-1] {
+            lassign $node excursion side time name
+            puts [format "stress:   %8.4f V %-5s at %9.4f us  %s" $excursion $side [expr {$time * 1e6}] $name]
         }
-        puts [format "stress:   %8.4f V %-5s at %9.4f us  %s" $excursion $side [expr {$time * 1e6}] $name]
     }
 
     # Print each group of devices

@@ -617,8 +617,8 @@ script crossings_wrong_corner [list replay_setup crossings.tcl [dict replace $cr
 # Stress measurement
 # The known waveform below gives, against the higher supply at each point:
 # kick 2.45 V above at 0.5 us (vdd 1.65 V there), pull 0.7 V below at 2 us,
-# l3 0.35 V below at 1 us, and c3 0.3 V above vdd_logic at 3 us, where vdd
-# has dipped to 1.0 V. The thermal node, the model's inner node and the
+# l3 0.35 V below at 1 us, and c3 0.2 V below at 2 us and 0.3 V above
+# vdd_logic at 3 us, where vdd has dipped to 1.0 V. The thermal node, the model's inner node and the
 # current would be the worst if they were taken for circuit nodes. xm1 sees
 # 4.1 V from d to b at 0.5 us and xm2 4.0 V from s to d at 2 us; xp0 sees
 # 1.55 V and xn0 1.45 V at 1 us. The MIM capacitor's plus terminal is xdut.a,
@@ -630,7 +630,7 @@ set stress_waves {
     v(vdd_logic) {voltage {0 0.6 1.2 1.2 1.2}}
     v(xdut.kick) {voltage {0 4.1 3.3 0 0}}
     v(xdut.pull) {voltage {0 0 0 -0.7 0}}
-    v(xdut.c3) {voltage {0 0 0 0 1.5}}
+    v(xdut.c3) {voltage {0 0 0 -0.2 1.5}}
     v(xdut.a) {voltage {0 0.2 0 0.1 0}}
     v(xdut.b) {voltage {0 0 0 2.5 0}}
     v(xdut.gate) {voltage {0 1.65 3.3 1.0 1.0}}
@@ -709,6 +709,8 @@ script stress_known [list stress_setup {}] {
     {^stress: +0\.7000 V below at +2\.0000 us  xdut\.pull$}
     {^stress: +0\.3500 V below at +1\.0000 us  xdut\.l3$}
     {^stress: +0\.3000 V above at +3\.0000 us  xdut\.c3$}
+    {^stress: +0\.2000 V below at +2\.0000 us  xdut\.c3$}
+    {^stress: 5 excursions beyond the rails, worst first$}
     {^hv_mos_v = 4\.1000$}
     {^stress: +4\.1000 V d-b at +0\.5000 us  xdut\.xm1 \(sg13_hv_nmos\), d on xdut\.kick, b on 0$}
     {^stress: +4\.0000 V s-d at +2\.0000 us  xdut\.xm2 \(sg13_hv_pmos\), s on vdd, d on xdut\.pull$}
@@ -737,6 +739,16 @@ script stress_later_node_worst [list stress_setup {waves {v(xdut.c3) {voltage {0
     lines
     {^beyond_rails_v = 2\.8000$}
     {^stress: worst node xdut\.c3, 2\.8000 V above the rails at 3\.0000 us$}
+}
+script stress_within_rails [list stress_setup {waves {
+    v(xdut.kick) {voltage {0 1.6 3.3 0 0}}
+    v(xdut.pull) {voltage {0 0 0 0 0}}
+    v(xdut.c3) {voltage {0 0 0 0 1.2}}
+    v(xdut.l3) {voltage {0 0 0 0 0}}
+}}] {
+    lines
+    {^beyond_rails_v = 0\.0000$}
+    {^stress: no node goes beyond the rails$}
 }
 script stress_second_device_worst [list stress_setup {waves {
     v(xdut.pull) {voltage {0 0 0 -0.9 0}}
