@@ -93,6 +93,14 @@ To calibrate the whole IP once and print the offset before and after, the code a
     make cal
     make cal CORNER=ff_hot SAMPLE=3
 
+To measure how far the nodes of the whole IP leave the rails, and the largest voltage across the terminals of each device, over a power-up calibration at one corner:
+
+    signoff sim signoff/islet.toml stress --corner ff_hot
+
+The bench saves every node, and its post step prints beyond_rails_v, hv_mos_v, lv_mos_v and a figure for each other kind of device, each followed by the worst nodes or devices with their terminals and times. It then deletes the waveform, which is about 100 MB. To scan a waveform of your own, written by ngspice's `write` with every node saved, together with the output of `listing e`:
+
+    tclsh scripts/stress.tcl -scope xdut -list 40 run.raw run.lst
+
 To compile the real-number model, to run its long records at every corner (every trim code, the residual across one LSB at ff_hot and a thousand calibrations, recorded in doc/records.rst), and to redraw the datasheet's curves:
 
     make model
