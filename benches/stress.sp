@@ -45,7 +45,9 @@ if tend lt 19.999u
 end
 
 * Hand the flattened devices and the waveform to the post step
-* The waveform is about 100 MB, and the post step deletes it.
+* The waveform is about 100 MB, and the post step deletes it. ngspice warns
+* once for each of the kit's model cards that it cuts at 4096 characters in
+* the listing, which the post step does not read.
 set filetype=binary
 listing e > stress.lst
 write stress.raw

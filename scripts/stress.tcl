@@ -149,6 +149,8 @@ proc read_devices {path} {
     set devices {}
     set thermal {}
     set series {}
+    set models {}
+    set bridges {}
     set titled 0
     set number 0
     foreach line $lines {
@@ -175,6 +177,9 @@ proc read_devices {path} {
         if {$first eq "."} {
             if {$name ni {.model .options .option .end .temp .param .global .func .ic .nodeset .csparam}} {
                 error "$path line $number has an unknown card $name"
+            }
+            if {$name eq ".model"} {
+                lappend models [string tolower [lindex $tokens 1]]
             }
             continue
         }
@@ -240,6 +245,7 @@ proc read_devices {path} {
             a {
                 # Only the analog ports are in the waveform, so the nodes
                 # are resolved there.
+                lappend bridges $number [string tolower [lindex $tokens end]]
                 set nodes {}
                 foreach token [lrange $tokens 1 end-1] {
                     if {$token ni {[ ]} && ![string match %* $token]} {
@@ -256,6 +262,15 @@ proc read_devices {path} {
             default {
                 error "$path line $number has an unknown device: [string range $card 0 119]"
             }
+        }
+    }
+
+    # Check that each XSPICE line ends in its model
+    # ngspice cuts listing lines at 4096 characters, which leaves the kit's
+    # model cards short, and would leave a long XSPICE line without its model.
+    foreach {number model} $bridges {
+        if {$model ni $models} {
+            error "$path line $number does not end in a model: it may have been cut"
         }
     }
 

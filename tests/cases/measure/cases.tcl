@@ -771,6 +771,8 @@ script stress_unknown_device [list stress_setup {lines "    24 : q.xdut.q1 xdut.
     [list rejects {line 20 has an unknown device: q\.xdut\.q1} {*}$stress_figures]
 script stress_unknown_model [list stress_setup {lines "    24 : n.xdut.xd1.nd1 xdut.a 0 xdut.xd1:diodevdd_2kv"}] \
     [list rejects {line 20 has an unknown device: n\.xdut\.xd1} {*}$stress_figures]
+script stress_cut_bridge [list stress_setup {lines "    24 : a.xdut.xlogic.aout [ xdut.xlogic.d_l2 ] [ xdut.l1 xdut.l3"}] \
+    [list rejects {line 20 does not end in a model} {*}$stress_figures]
 script stress_garbled_device_list [list stress_setup {lines "n.xdut.xm3.nsg13_hv_nmos xdut.a"}] \
     [list rejects {line 20 is not a listing line} {*}$stress_figures]
 script stress_terminal_not_saved [list stress_setup {lines "    24 : n.xdut.xm3.nsg13_hv_nmos xdut.a xdut.gate xdut.lost 0 sg13g2_hv_nmos_psp w=1e-06"}] \
