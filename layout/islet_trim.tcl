@@ -122,7 +122,7 @@ for {set row 0} {$row < $rows} {incr row} {
 }
 
 puts "layout: tie strips and ring"
-set ybottom -19.0
+set ybottom -21.5
 for {set row 0} {$row <= $rows} {incr row} {
     set y [expr {($row - 0.5) * $pitch}]
     ptap [expr {-$ringx}] [expr {$y - 0.2}] $ringx [expr {$y + 0.2}]
@@ -138,7 +138,8 @@ paint_box metal3 [expr {$vbnx - 0.15}] [expr {$pitch - 0.3}] [expr {$vbnx + 0.15
 
 puts "layout: cascodes"
 # Cascodes stand on a common baseline, so one vcasn line meets every lower
-# gate strip through a short Metal2 jumper.
+# gate strip through a short Metal2 jumper. The baseline leaves room for a
+# clamp above the tallest cascode.
 set units {0 1 1 2 2 4 3 8 4 1 5 2 6 4 half 0.5}
 set vcasny [expr {$ybottom - 1.0}]
 foreach bit $channels {
@@ -154,6 +155,15 @@ foreach bit $channels {
 
     # Drop the gate to the vcasn line
     paint_box metal2 [expr {$x - 0.2}] [expr {$vcasny - 0.15}] [expr {$x + 0.2}] [expr {$ybottom - 0.075}]
+
+    # Stand the clamp on the cascode, drain over the track and source on its upper gate strip
+    set clampy [expr {$ybottom + $width + 1.5}]
+    set xc $track($bit)
+    place sg13_hv_nmos [expr {$bit eq "half" ? "MKH" : "MK$bit"}] [expr {$xc + 0.415}] $clampy w 1 l 0.45 botc 0
+    via via2 $xc $clampy 0.2 0.3
+    paint_box metal2 [expr {$xc - 0.1}] [expr {$clampy + 0.3}] [expr {$xc + 0.1}] [expr {$clampy + 0.77}]
+    paint_box metal2 [expr {$xc - 0.1}] [expr {$clampy + 0.48}] [expr {$xc + 0.53}] [expr {$clampy + 0.77}]
+    paint_box metal2 [expr {$xc + 0.73}] [expr {$ybottom + $width + 0.2}] [expr {$xc + 0.93}] [expr {$clampy - 0.4}]
 
     set drainx($bit) [expr {$track($bit) + 1.38}]
     via via2 $drainx($bit) [expr {$ybottom + 0.18}] 0.2 0.3

@@ -14,12 +14,12 @@ T {cascode gate divider, 0.6 of vdd} 4400 -720 0 0 0.35 0.35 {}
 T {ready} 5400 -720 0 0 0.35 0.35 {}
 T {flag at the logic level} 6000 -720 0 0 0.35 0.35 {}
 T {The pull-up is a long PMOS with its gate at vss, so it works before the
-core has any current. MS6 keeps its channel charge off the sense node, which
-it would otherwise drag below vss on a fast ramp. Power-down presets sense
-high with the kick switched off, so the kick starts as soon as pd_n rises.
-The long limiter's gate sits at vdd and a small switch under it takes pd_n.
-With pd_n on the long gate, its 50 um2 coupled the power-down edge into the
-kick node and drove it 1.7 V below vss.} 1000 960 0 0 0.2 0.2 {}
+core has any current. MS6 keeps its channel charge off the sense node. The
+kit's quasi-static model draws half the charge of a long channel from its
+ends as it forms, so every long device here has both ends on held nodes:
+MS2 sits on vdd and CP, and the kick is limited by a resistor. Power-down
+presets sense high with the kick switched off, so the kick starts as soon
+as pd_n rises.} 1000 960 0 0 0.2 0.2 {}
 T {MF sources current into the 9 pF line until it matches
 the replica MR1, and ML then sinks exactly what MF sources,
 so the line settles at core_n.} 2100 960 0 0 0.2 0.2 {}
@@ -28,7 +28,9 @@ a copy of the line device, so line_low falls
 once the line carries more than that.} 3900 960 0 0 0.2 0.2 {}
 T {A tenth of the slow divider's resistance speeds
 up the 3 pF line after a power-down and is
-switched off when ready rises.} 4400 960 0 0 0.2 0.2 {}
+switched off when ready rises. MV2 holds vcasn
+at vss until sense falls, so the trim cascodes
+stay off while the units' long channels fill.} 4400 960 0 0 0.2 0.2 {}
 T {Both stages sit on vdd_logic and the first takes
 the 3.3 V ready on thick oxide, so bias_ok stays
 low while vdd is absent.} 6000 960 0 0 0.2 0.2 {}
@@ -39,7 +41,9 @@ T {four times MN1} 405 290 0 0 0.2 0.2 {}
 T {sets the gm of MN1} 345 440 0 0 0.2 0.2 {}
 T {power-down clamp} 600 -510 0 0 0.2 0.2 {}
 T {power-down clamp} -195 790 0 0 0.2 0.2 {}
-T {off in power-down} 1100 -510 0 0 0.2 0.2 {}
+T {96 fF, holds pullup with vdd
+while the long channel
+forms on a fast ramp} 620 -190 0 0 0.2 0.2 {}
 T {0.3 uA, all the start-up
 draws while running} 1100 -315 0 0 0.2 0.2 {}
 T {cascode} 1100 -130 0 0 0.2 0.2 {}
@@ -49,8 +53,8 @@ T {15 fF, sense follows
 a fast ramp} 1320 -120 0 0 0.2 0.2 {}
 T {power-down preset} 1600 -510 0 0 0.2 0.2 {}
 T {kick switch} 1880 140 0 0 0.2 0.2 {}
-T {limits the kick to about
-the core current} 1880 290 0 0 0.2 0.2 {}
+T {870 kohm, a kick of about
+2.5 uA, near the core current} 1880 290 0 0 0.2 0.2 {}
 T {no kick in power-down} 1880 790 0 0 0.2 0.2 {}
 T {half of MP1, 0.86 uA} 2200 -510 0 0 0.2 0.2 {}
 T {replica of one
@@ -78,7 +82,7 @@ T {220 kohm a unit,
 1.5 uA} 4560 -400 0 0 0.2 0.2 {}
 T {22 kohm a unit,
 15 uA} 4950 -340 0 0 0.2 0.2 {}
-T {power-down clamp} 5100 90 0 0 0.2 0.2 {}
+T {clamp until sense falls} 5100 90 0 0 0.2 0.2 {}
 N -400 -600 5830 -600 {lab=vdd}
 N -400 900 6530 900 {lab=vss}
 N 6000 -600 6530 -600 {lab=vdd_logic}
@@ -111,12 +115,12 @@ N -280 150 -20 150 {lab=core_n}
 N -280 830 -280 900 {lab=vss}
 N -280 800 -270 800 {lab=vss}
 N -270 800 -270 900 {lab=vss}
-N 1020 -530 1020 -600 {lab=vdd}
-N 1020 -470 1020 -330 {lab=pullup}
-N 1020 -270 1020 -150 {lab=pullup_low}
+N 1020 -600 1020 -330 {lab=vdd}
+N 1020 -270 1020 -150 {lab=pullup}
+N 900 -270 900 -600 {lab=vdd}
+N 900 -210 1020 -210 {lab=pullup}
 N 1020 -90 1020 770 {lab=sense}
 N 1020 830 1020 900 {lab=vss}
-N 1020 -500 1030 -500 {lab=vdd}
 N 1020 -300 1030 -300 {lab=vdd}
 N 1020 -120 1030 -120 {lab=vdd}
 N 1030 -120 1030 -600 {lab=vdd}
@@ -139,7 +143,6 @@ N 1770 330 1770 770 {lab=limit}
 N 1770 830 1770 900 {lab=vss}
 N 1770 150 1780 150 {lab=vss}
 N 1780 150 1780 900 {lab=vss}
-N 1770 300 1780 300 {lab=vss}
 N 1770 800 1780 800 {lab=vss}
 N 2120 -530 2120 -600 {lab=vdd}
 N 2120 -500 2130 -500 {lab=vdd}
@@ -312,19 +315,16 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 1000 800 0 0 {name=MS1 w=4u l=1u model=sg13_hv_nm
 C {lab_pin.sym} 980 800 0 0 {name=l7 lab=core_n}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -300 0 0 {name=MS2 w=0.5u l=150u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
 C {lab_pin.sym} 980 -300 0 0 {name=l8 lab=vss}
-C {lab_wire.sym} 1020 -210 0 0 {name=l9 lab=pullup_low}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -500 0 0 {name=MS3 w=1u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 980 -500 0 0 {name=l10 lab=pd}
-C {lab_wire.sym} 1020 -400 0 0 {name=l11 lab=pullup}
+C {lab_wire.sym} 1020 -180 0 0 {name=l9 lab=pullup}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -120 0 0 {name=MS6 w=0.5u l=1u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
 C {lab_pin.sym} 980 -120 0 0 {name=l12 lab=vss}
 C {lab_wire.sym} 1160 0 0 0 {name=l13 lab=sense}
+C {sg13g2_pr/cap_cmim.sym} 900 -240 2 1 {name=CP w=8u l=8u model=cap_cmim spiceprefix=X m=1}
 C {sg13g2_pr/cap_cmim.sym} 1300 -200 2 1 {name=CS w=3.2u l=3.2u model=cap_cmim spiceprefix=X m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1750 150 0 0 {name=MS4 w=0.5u l=1u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
 C {lab_pin.sym} 1770 60 0 1 {name=l14 lab=core_p}
 C {lab_wire.sym} 1770 225 0 0 {name=l15 lab=kick}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1750 300 0 0 {name=MS7 w=0.5u l=100u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 1730 300 0 0 {name=l16 lab=vdd}
+C {sg13g2_pr/rppd.sym} 1770 300 0 1 {name=RK w=0.5u l=1680u model=rppd spiceprefix=X body=vss b=0 m=1}
 C {lab_wire.sym} 1770 550 0 0 {name=l17 lab=limit}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1750 800 0 0 {name=MS8 w=0.5u l=0.45u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
 C {lab_pin.sym} 1730 800 0 0 {name=l18 lab=pd_n}
@@ -396,7 +396,7 @@ C {sg13g2_pr/rppd.sym} 4420 410 0 0 {name=RV9 w=0.5u l=420u model=rppd spicepref
 C {lab_wire.sym} 4420 460 0 0 {name=l50 lab=slow9}
 C {sg13g2_pr/rppd.sym} 4420 510 0 0 {name=RV10 w=0.5u l=420u model=rppd spiceprefix=X body=vss b=0 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5000 100 0 0 {name=MV2 w=1u l=0.45u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 4980 100 0 0 {name=l51 lab=pd}
+C {lab_pin.sym} 4980 100 0 0 {name=l51 lab=sense}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4800 -520 0 0 {name=MV3 w=8u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
 C {lab_pin.sym} 4780 -520 0 0 {name=l52 lab=pd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4800 -430 0 0 {name=MV4 w=8u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}

@@ -6,7 +6,9 @@ S {}
 E {}
 T {islet_trim, binary-weighted trim sinks} 0 -860 0 0 0.6 0.6 {}
 T {Each unit sink is an instance of its own, so that it draws its own mismatch. Bits 0 to 3 feed the tap bus
-with 1, 2, 4 and 8 units and bits 4 to 6 the drain bus with 1, 2 and 4 units, for weights of 1 to 64 LSB.} 400 -740 0 0 0.25 0.25 {}
+with 1, 2, 4 and 8 units and bits 4 to 6 the drain bus with 1, 2 and 4 units, for weights of 1 to 64 LSB.
+MK0 to MKH are off in operation. They hold each cascode node within a threshold of vcasn in power-down and while the
+long units' channels fill on wake, which the kit's quasi-static model otherwise draws in part from the cascode node.} 400 -740 0 0 0.25 0.25 {}
 T {bit 0, 1 unit to the taps} 380 -600 0 0 0.25 0.25 {}
 T {bit 1, 2 units to the taps} 820 -600 0 0 0.25 0.25 {}
 T {bit 2, 4 units to the taps} 1260 -600 0 0 0.25 0.25 {}
@@ -26,6 +28,8 @@ steered} 500 -125 0 0 0.2 0.2 {}
 T {72 um2 at gm/Id near 5
 for 0.3 % sigma, 0.43 uA} 500 80 0 0 0.2 0.2 {}
 T {half unit, 10 % is enough} 3580 80 0 0 0.2 0.2 {}
+T {off in operation, passes
+the wake charge to vcasn} 620 -25 0 0 0.2 0.2 {}
 T {carries up to 7 units} 4460 -170 0 0 0.2 0.2 {}
 T {carries up to 15 units} 4860 -170 0 0 0.2 0.2 {}
 N 200 240 3510 240 {lab=vss}
@@ -321,3 +325,43 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 4100 -300 0 0 {name=MHR w=1u l=0.45u model=sg13_h
 C {lab_pin.sym} 4080 -300 0 0 {name=l87 lab=sign}
 C {lab_pin.sym} 4130 -245 0 1 {name=l88 lab=vdd}
 C {lab_pin.sym} 4120 -200 0 1 {name=l89 lab=tapr}
+C {sg13g2_pr/sg13_hv_nmos.sym} 540 0 0 0 {name=MK0 w=1u l=0.45u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 520 0 0 0 {name=l200 lab=c0}
+C {lab_pin.sym} 560 -30 0 1 {name=l201 lab=c0}
+C {lab_pin.sym} 560 30 0 1 {name=l202 lab=vcasn}
+C {lab_pin.sym} 560 0 0 1 {name=l203 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 980 0 0 0 {name=MK1 w=1u l=0.45u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 960 0 0 0 {name=l204 lab=c1}
+C {lab_pin.sym} 1000 -30 0 1 {name=l205 lab=c1}
+C {lab_pin.sym} 1000 30 0 1 {name=l206 lab=vcasn}
+C {lab_pin.sym} 1000 0 0 1 {name=l207 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1420 0 0 0 {name=MK2 w=1u l=0.45u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 1400 0 0 0 {name=l208 lab=c2}
+C {lab_pin.sym} 1440 -30 0 1 {name=l209 lab=c2}
+C {lab_pin.sym} 1440 30 0 1 {name=l210 lab=vcasn}
+C {lab_pin.sym} 1440 0 0 1 {name=l211 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1860 0 0 0 {name=MK3 w=1u l=0.45u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 1840 0 0 0 {name=l212 lab=c3}
+C {lab_pin.sym} 1880 -30 0 1 {name=l213 lab=c3}
+C {lab_pin.sym} 1880 30 0 1 {name=l214 lab=vcasn}
+C {lab_pin.sym} 1880 0 0 1 {name=l215 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 0 0 0 {name=MK4 w=1u l=0.45u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 2280 0 0 0 {name=l216 lab=c4}
+C {lab_pin.sym} 2320 -30 0 1 {name=l217 lab=c4}
+C {lab_pin.sym} 2320 30 0 1 {name=l218 lab=vcasn}
+C {lab_pin.sym} 2320 0 0 1 {name=l219 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2740 0 0 0 {name=MK5 w=1u l=0.45u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 2720 0 0 0 {name=l220 lab=c5}
+C {lab_pin.sym} 2760 -30 0 1 {name=l221 lab=c5}
+C {lab_pin.sym} 2760 30 0 1 {name=l222 lab=vcasn}
+C {lab_pin.sym} 2760 0 0 1 {name=l223 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3180 0 0 0 {name=MK6 w=1u l=0.45u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 3160 0 0 0 {name=l224 lab=c6}
+C {lab_pin.sym} 3200 -30 0 1 {name=l225 lab=c6}
+C {lab_pin.sym} 3200 30 0 1 {name=l226 lab=vcasn}
+C {lab_pin.sym} 3200 0 0 1 {name=l227 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3620 0 0 0 {name=MKH w=1u l=0.45u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 3600 0 0 0 {name=l228 lab=ch}
+C {lab_pin.sym} 3640 -30 0 1 {name=l229 lab=ch}
+C {lab_pin.sym} 3640 30 0 1 {name=l230 lab=vcasn}
+C {lab_pin.sym} 3640 0 0 1 {name=l231 lab=vss}
