@@ -108,6 +108,21 @@ Runs
    agreement of 4.82 to 9.12 %, a model wake of 0.67 to 1.75 us and a trim
    range of 12.69 mV at tt.
 
+   The loop and preset_loop benches gave 111.5 to 128.8 dB, 5.51 to
+   7.96 MHz and 65.7 to 72.3 deg, and 66.6 to 73.7 deg for the preset
+   follower. The test_mode bench (``signoff sim signoff/islet.toml
+   test_mode --corner tt,ss_cold,ff_hot -j 2``) stopped with "timestep too
+   small" at 35.137 us in tt sample 2, at the rising strobe of a decision of
+   the second calibration. There the comparator latch's inner nodes x1 and
+   x2 rise to 4.59 and 4.35 V with vdd at 3.3 V, the excursion of the latch
+   that the nominal cal run shows as well. The same run with every clamp's
+   source tied to its drain reaches 42 us, and in the stopped run every
+   cascode node stays at least 0.84 V below vcasn after 3 us, so the clamps
+   are off. The stop belongs to the latch, and the new draw only exposes it.
+   ``signoff run signoff/islet.toml -j 2`` on commit c7f16c0 therefore
+   ended SIGNOFF FAIL, with test_mode_shift unmeasured and the other 22
+   rows met, the three planted faults caught, in 42 min 28 s.
+
    ``signoff run signoff/islet_trim.toml -j 2`` on the changed trim ended
    SIGNOFF PASS with no DRC violation, 61 devices and 26 ports matched,
    6380 um2 (6258 before) and 522 fF of wiring (517 before). The worst
