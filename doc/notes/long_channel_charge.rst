@@ -113,12 +113,14 @@ Runs
    follower. The test_mode bench (``signoff sim signoff/islet.toml
    test_mode --corner tt,ss_cold,ff_hot -j 2``) stopped with "timestep too
    small" at 35.137 us in tt sample 2, at the rising strobe of a decision of
-   the second calibration. There the comparator latch's inner nodes x1 and
-   x2 rise to 4.59 and 4.35 V with vdd at 3.3 V, the excursion of the latch
-   that the nominal cal run shows as well. The same run with every clamp's
-   source tied to its drain reaches 42 us, and in the stopped run every
-   cascode node stays at least 0.84 V below vcasn after 3 us, so the clamps
-   are off. The stop belongs to the latch, and the new draw only exposes it.
+   the second calibration, where the comparator latch's inner node x2 rose
+   to 4.13 V with vdd at 3.3 V. Over that run x1 and x2 reach 4.59 and
+   4.35 V, the excursion of the latch that the nominal cal run shows as
+   well. The same run with every clamp's source tied to its drain reaches
+   42 us, and so does the run as it is at reltol 1e-4. In the stopped run
+   every cascode node stays at least 0.84 V below vcasn after 3 us, so the
+   clamps are off. The stop belongs to the latch, and the new draw only
+   exposes it.
    ``signoff run signoff/islet.toml -j 2`` on commit c7f16c0 therefore
    ended SIGNOFF FAIL, with test_mode_shift unmeasured and the other 22
    rows met, the three planted faults caught, in 42 min 28 s.
