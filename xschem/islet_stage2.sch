@@ -13,15 +13,18 @@ T {diode of the local
 sink line} 100 400 0 0 0.2 0.2 {}
 T {holds the sink line low
 in power-down} 500 400 0 0 0.2 0.2 {}
-T {one Vdsat above
-the mirror gate} 860 400 0 0 0.2 0.2 {}
+T {one Vdsat and twice the
+mirror's degeneration drop
+above its gate, so the mirror
+can sink the 10 uA of a slew} 860 400 0 0 0.2 0.2 {}
 T {puts pcas 1.3 V
 below the supply} 1220 -365 0 0 0.2 0.2 {}
 T {local inverter for
 the power-down clamp} 1580 -365 0 0 0.2 0.2 {}
 T {10 uA, Vdsat under 0.35 V} 2000 -365 0 0 0.2 0.2 {}
 T {wide-swing cascode
-mirror, 5 uA} 2000 400 0 0 0.2 0.2 {}
+mirror, 5 uA, degenerated
+against its own noise} 2000 400 0 0 0.2 0.2 {}
 T {gm about 130 uS at 5 uA
 before degeneration} 2040 -15 0 0 0.2 0.2 {}
 T {80 kohm, sets gm2 and with
@@ -50,6 +53,13 @@ T {200 uA near weak inversion,
 gm about 2.4 mS for a
 38 MHz pole at 10 pF} 5200 -365 0 0 0.2 0.2 {}
 T {40 times the local diode} 5200 400 0 0 0.2 0.2 {}
+T {about 120 kohm each, 0.6 V at 5 uA, takes most of
+the mirror's noise and keeps its gate capacitance low} 1960 560 0 0 0.2 0.2 {}
+T {about 240 kohm} 820 560 0 0 0.2 0.2 {}
+T {about 130 kohm, with the gate of MS a pole near 2 MHz
+that cuts the peak of the bias line's noise at the output.
+A slower pole delays the sink on wake, which the model
+of the wake-up does not follow.} 5040 560 0 0 0.2 0.2 {}
 N -300 -440 5130 -440 {lab=vdd}
 N -300 520 5130 520 {lab=vss}
 N 20 -370 20 -440 {lab=vdd}
@@ -70,7 +80,7 @@ N 780 -370 780 -440 {lab=vdd}
 N 780 -340 790 -340 {lab=vdd}
 N 790 -340 790 -440 {lab=vdd}
 N 780 -310 780 390 {lab=ncas}
-N 780 450 780 520 {lab=vss}
+N 780 450 780 470 {lab=ncas_low}
 N 780 420 790 420 {lab=vss}
 N 790 420 790 520 {lab=vss}
 N 740 420 740 340 {lab=ncas}
@@ -104,7 +114,7 @@ N 1920 120 1930 120 {lab=vss}
 N 1930 120 1930 520 {lab=vss}
 N 1920 150 1920 390 {lab=sl}
 N 1920 420 1930 420 {lab=vss}
-N 1920 450 1920 520 {lab=vss}
+N 1920 450 1920 470 {lab=msl}
 N 2280 -30 2280 -250 {lab=fl}
 N 2280 -250 1920 -250 {lab=fl}
 N 2280 0 2275 0 {lab=vss}
@@ -136,7 +146,7 @@ N 3120 120 3130 120 {lab=vss}
 N 3130 120 3130 520 {lab=vss}
 N 3120 150 3120 390 {lab=sr}
 N 3120 420 3130 420 {lab=vss}
-N 3120 450 3120 520 {lab=vss}
+N 3120 450 3120 470 {lab=msr}
 N 3120 -20 5000 -20 {lab=x}
 N 3420 -370 3420 -440 {lab=vdd}
 N 3420 -340 3430 -340 {lab=vdd}
@@ -226,9 +236,9 @@ C {sg13g2_pr/rppd.sym} 2660 130 0 1 {name=RSR w=1u l=308u model=rppd spiceprefix
 C {lab_wire.sym} 2440 200 0 0 {name=l21 lab=tail2}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2480 420 0 0 {name=MT2 w=5u l=2u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
 C {lab_pin.sym} 2460 420 0 0 {name=l22 lab=nb}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -340 0 0 {name=MPL w=20u l=4u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -340 0 0 {name=MPL w=28u l=5.6u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
 C {lab_pin.sym} 1880 -340 0 0 {name=l10 lab=vbp}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3100 -340 0 0 {name=MPR w=20u l=4u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3100 -340 0 0 {name=MPR w=28u l=5.6u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
 C {lab_pin.sym} 3080 -340 0 0 {name=l23 lab=vbp}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -160 0 0 {name=MPCL w=10u l=1u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
 C {lab_pin.sym} 1880 -160 0 0 {name=l11 lab=pcas}
@@ -238,12 +248,12 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 1900 120 0 0 {name=MNCL w=4u l=1u model=sg13_hv_n
 C {lab_pin.sym} 1880 120 0 0 {name=l12 lab=ncas}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3100 120 0 0 {name=MNCR w=4u l=1u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
 C {lab_pin.sym} 3080 120 0 0 {name=l25 lab=ncas}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1900 420 0 0 {name=MNL w=4u l=4u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 420 0 0 {name=MNL w=2u l=2u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
 C {lab_pin.sym} 1880 420 0 0 {name=l13 lab=ml}
 C {lab_wire.sym} 2100 -250 0 0 {name=l14 lab=fl}
 C {lab_wire.sym} 1920 -20 1 0 {name=l15 lab=ml}
 C {lab_wire.sym} 1920 270 1 0 {name=l16 lab=sl}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3100 420 0 0 {name=MNR w=4u l=4u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3100 420 0 0 {name=MNR w=2u l=2u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
 C {lab_pin.sym} 3080 420 0 0 {name=l26 lab=ml}
 C {lab_wire.sym} 2900 -250 0 0 {name=l27 lab=fr}
 C {lab_wire.sym} 3120 270 1 0 {name=l28 lab=sr}
@@ -256,7 +266,7 @@ C {lab_pin.sym} 1460 40 0 0 {name=l8 lab=pd}
 C {lab_pin.sym} 1560 40 0 1 {name=l9 lab=pd_n}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5100 -340 0 0 {name=MO w=240u l=0.45u ng=16 model=sg13_hv_pmos spiceprefix=X m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5100 420 0 0 {name=MS w=100u l=2u ng=8 model=sg13_hv_nmos spiceprefix=X m=1}
-C {lab_pin.sym} 5080 420 0 0 {name=l51 lab=nb}
+C {lab_pin.sym} 5080 420 0 0 {name=l51 lab=nbf}
 C {sg13g2_pr/rppd.sym} 3560 30 0 0 {name=RZ w=2u l=16u model=rppd spiceprefix=X body=vss b=0 m=1}
 C {lab_wire.sym} 3560 80 1 0 {name=l31 lab=m}
 C {sg13g2_pr/cap_cmim.sym} 3560 130 0 0 {name=CC w=46u l=46u model=cap_cmim spiceprefix=X m=1}
@@ -287,3 +297,18 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 3960 380 2 1 {name=MQR4 w=8u l=0.45u model=sg13_h
 C {lab_pin.sym} 3940 380 0 0 {name=l40 lab=pre}
 C {lab_pin.sym} 3990 435 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 3780 450 0 0 {name=l42 lab=vref}
+C {lab_pin.sym} 780 470 0 1 {name=l52 lab=ncas_low}
+C {sg13g2_pr/rppd.sym} 780 620 0 0 {name=RNC w=1u l=924u model=rppd spiceprefix=X body=vss b=0 m=1}
+C {lab_pin.sym} 780 590 0 0 {name=l53 lab=ncas_low}
+C {lab_pin.sym} 780 650 0 0 {name=l54 lab=vss}
+C {lab_pin.sym} 1920 470 0 1 {name=l55 lab=msl}
+C {sg13g2_pr/rppd.sym} 1920 620 0 0 {name=RML w=1u l=462u model=rppd spiceprefix=X body=vss b=0 m=1}
+C {lab_pin.sym} 1920 590 0 0 {name=l56 lab=msl}
+C {lab_pin.sym} 1920 650 0 0 {name=l57 lab=vss}
+C {lab_pin.sym} 3120 470 0 1 {name=l58 lab=msr}
+C {sg13g2_pr/rppd.sym} 3120 620 0 0 {name=RMR w=1u l=462u model=rppd spiceprefix=X body=vss b=0 m=1}
+C {lab_pin.sym} 3120 590 0 0 {name=l59 lab=msr}
+C {lab_pin.sym} 3120 650 0 0 {name=l60 lab=vss}
+C {sg13g2_pr/rppd.sym} 5000 620 0 0 {name=RNB w=0.5u l=250u model=rppd spiceprefix=X body=vss b=0 m=1}
+C {lab_pin.sym} 5000 590 0 0 {name=l61 lab=nb}
+C {lab_pin.sym} 5000 650 0 0 {name=l62 lab=nbf}
