@@ -3,10 +3,11 @@
 TCLSH ?= tclsh
 PYTHON_EXE ?= python3
 CORNER ?= tt
+NOISE_CORNERS ?= tt,ff_hot,ss_low_hot_wcs
 SAMPLE ?= 0
 LAYERS = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
-.PHONY: all netlist logic model layout rules pictures cal crossings records datasheet flow test signoff clean
+.PHONY: all netlist logic model layout rules pictures cal crossings noise_parts records datasheet flow test signoff clean
 
 all: netlist logic model layout
 
@@ -34,6 +35,10 @@ cal: all
 
 crossings: all
 	$(TCLSH) scripts/crossings.tcl
+
+noise_parts: all
+	signoff sim benches/crossings/crossings.toml noise_parts --corner $(NOISE_CORNERS) -j 2 --out build/signoff/noise_parts
+	cat build/signoff/noise_parts/spec/noise_parts/*/parts.txt
 
 records: all
 	$(TCLSH) scripts/records.tcl

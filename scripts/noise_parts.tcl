@@ -174,7 +174,6 @@ set group_names {
     s2_tail      {stage-two tail (MT2)}
     folding      {folding sources (MPL, MPR)}
     mirror       {NMOS mirror (MNL, MNR)}
-    mirror_drive {mirror gate drive}
     s2_cascode   {stage-two cascodes}
     output       {output stage (MO, MS, Rz, Cc)}
     miller_sw    {Miller and preset switches}
@@ -237,9 +236,6 @@ proc group_of {leaf name terminals model} {
             }
             if {$mos && $gate in {pcas ncas} && $drain in {ml x}} {
                 return s2_cascode
-            }
-            if {$mos && "ml" in $terminals} {
-                return mirror_drive
             }
             if {$mos && $drain eq "out" && $gate in {x nb nbf}} {
                 return output
@@ -364,7 +360,9 @@ proc parts_deck {bench} {
     append text "\n.control\n$sweep 1\nsetplot noise1\nwrite ${bench}_parts.raw\n.endc\n.end\n"
     write_text [file join $dir ${bench}_parts.sp] $text
     run_deck ${bench}_parts
-    return [read_raw [file join $dir ${bench}_parts.raw]]
+    set raw [read_raw [file join $dir ${bench}_parts.raw]]
+    file delete [file join $dir ${bench}_parts.raw]
+    return $raw
 }
 
 # Sum each group's input-referred power at every point
