@@ -237,7 +237,7 @@ proc group_of {leaf name terminals model} {
             if {$mos && $gate in {pcas ncas} && $drain in {ml x}} {
                 return s2_cascode
             }
-            if {$mos && $drain eq "out" && $gate in {x nb nbf}} {
+            if {$mos && $drain eq "out" && $gate in {x nb}} {
                 return output
             }
             if {($model eq "rppd" && "x" in $terminals) || $model eq "cap_cmim"} {

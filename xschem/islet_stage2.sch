@@ -56,10 +56,6 @@ T {40 times the local diode} 5200 400 0 0 0.2 0.2 {}
 T {about 120 kohm each, 0.6 V at 5 uA, takes most of
 the mirror's noise and keeps its gate capacitance low} 1960 560 0 0 0.2 0.2 {}
 T {about 240 kohm} 820 560 0 0 0.2 0.2 {}
-T {about 130 kohm, with the gate of MS a pole near 2 MHz
-that cuts the peak of the bias line's noise at the output.
-A slower pole delays the sink on wake, which the model
-of the wake-up does not follow.} 5040 560 0 0 0.2 0.2 {}
 N -300 -440 5130 -440 {lab=vdd}
 N -300 520 5130 520 {lab=vss}
 N 20 -370 20 -440 {lab=vdd}
@@ -266,7 +262,7 @@ C {lab_pin.sym} 1460 40 0 0 {name=l8 lab=pd}
 C {lab_pin.sym} 1560 40 0 1 {name=l9 lab=pd_n}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5100 -340 0 0 {name=MO w=240u l=0.45u ng=16 model=sg13_hv_pmos spiceprefix=X m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5100 420 0 0 {name=MS w=100u l=2u ng=8 model=sg13_hv_nmos spiceprefix=X m=1}
-C {lab_pin.sym} 5080 420 0 0 {name=l51 lab=nbf}
+C {lab_pin.sym} 5080 420 0 0 {name=l51 lab=nb}
 C {sg13g2_pr/rppd.sym} 3560 30 0 0 {name=RZ w=2u l=16u model=rppd spiceprefix=X body=vss b=0 m=1}
 C {lab_wire.sym} 3560 80 1 0 {name=l31 lab=m}
 C {sg13g2_pr/cap_cmim.sym} 3560 130 0 0 {name=CC w=46u l=46u model=cap_cmim spiceprefix=X m=1}
@@ -309,6 +305,3 @@ C {lab_pin.sym} 3120 470 0 1 {name=l58 lab=msr}
 C {sg13g2_pr/rppd.sym} 3120 620 0 0 {name=RMR w=1u l=462u model=rppd spiceprefix=X body=vss b=0 m=1}
 C {lab_pin.sym} 3120 590 0 0 {name=l59 lab=msr}
 C {lab_pin.sym} 3120 650 0 0 {name=l60 lab=vss}
-C {sg13g2_pr/rppd.sym} 5000 620 0 0 {name=RNB w=0.5u l=250u model=rppd spiceprefix=X body=vss b=0 m=1}
-C {lab_pin.sym} 5000 590 0 0 {name=l61 lab=nb}
-C {lab_pin.sym} 5000 650 0 0 {name=l62 lab=nbf}
