@@ -16,6 +16,7 @@ proc step {name command} {
 }
 
 step measure [list tclsh tests/measure/run.tcl]
+step noise_parts [list tclsh tests/noise_parts/run.tcl]
 step records [list tclsh tests/records/run.tcl]
 step datasheet [list tclsh tests/datasheet/run.tcl]
 step logic [list tclsh tests/logic/run.tcl]
