@@ -138,7 +138,7 @@ set group_names {
     reference    {reference source, 1 kohm}
     source       {input source, 1 kohm}
     bench        {bench controls and feedback}
-    other        {other}
+    ties         {extraction's loose-node ties}
 }
 
 # Pick the group of a device from its leaf, nodes and model
@@ -238,6 +238,11 @@ proc classify {vector} {
     }
     set leaf [dict get $leaves $instance]
     set name [lindex $parts 3]
+
+    # Take signoff's 1e15 ohm ties on the loose nodes of a drawn leaf
+    if {[string match rfloat* $name] && [llength $parts] == 4} {
+        return ties
+    }
     if {![dict exists $devices $leaf $name]} {
         return other
     }
@@ -413,7 +418,7 @@ proc group_powers {raw label} {
         if {[llength $names] > 4} {
             append shown ", ..."
         }
-        puts "noise_parts: $label, [llength $names] devices in no group ($shown)"
+        give_up "$label: [llength $names] devices in no group ($shown)"
     }
     return [list $frequency $input $powers]
 }

@@ -286,6 +286,9 @@ unit classify {
         onoise_n.xdut.xstage2.xrml.nrppd mirror
         onoise_r.xdut.xbias.r1 bias
         onoise_n.xdut.xlpd.xm1.nsg13_hv_nmos shifters
+        onoise_r.xdut.xpair.rfloat6 ties
+        onoise_r.xdut.xstage2.rfloat0 ties
+        onoise_r.xdut.xpair.rfloatx.r1 other
         onoise_n.xdut.xpair.xm9.nsg13_hv_nmos other
         onoise_n.xdut.xghost.xm1.nsg13_hv_nmos other
         onoise_n.xbench.xm1.nsg13_hv_nmos other
