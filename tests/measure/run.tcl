@@ -186,43 +186,9 @@ proc script {name setup expect} {
 
 source $cases_dir/cases.tcl
 
-# Known misses, printed and not failing
-set misses {}
-if {[file exists $cases_dir/known_misses]} {
-    foreach line [split [read_text $cases_dir/known_misses] \n] {
-        if {[regexp {^(\w+)\s+(.*)$} $line match name reason]} {
-            dict set misses $name $reason
-        }
-    }
-}
-
-# Summary
-set failed 0
-set passed 0
-set missed 0
-foreach {name problems} $results {
-    if {[dict exists $misses $name]} {
-        if {[llength $problems] == 0} {
-            puts "measure: $name is listed as a known miss but passed"
-            incr failed
-        } else {
-            puts "measure: known miss $name: [dict get $misses $name]"
-            incr missed
-        }
-    } elseif {[llength $problems] > 0} {
-        puts "measure: see $outdir/$name for the run of $name"
-        incr failed
-    } else {
-        incr passed
-    }
-}
-foreach name [dict keys $misses] {
-    if {![dict exists $results $name]} {
-        puts "measure: known miss $name has no case"
-        incr failed
-    }
-}
-puts "measure: $passed passed, $missed known misses, $failed failed"
-if {$failed > 0} {
+# Report the cases, with the known misses printed and not failing
+source [file join [file dirname [file normalize [info script]]] .. summary.tcl]
+set misses [read_known_misses $cases_dir/known_misses]
+if {[report_results "measure:" $outdir $results $misses] > 0} {
     exit 1
 }

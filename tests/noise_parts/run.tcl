@@ -583,41 +583,9 @@ foreach {case vector} {
     rejects script_$case [list preset [list shares $shares]] [string map {. \\.} $vector]
 }
 
-# Known misses, printed and not failing
-set misses {}
-foreach line [split [read_text $cases_dir/known_misses] \n] {
-    if {[regexp {^(\w+)\s+(.*)$} $line match name reason]} {
-        dict set misses $name $reason
-    }
-}
-
-# Summary
-set failed 0
-set passed 0
-set missed 0
-foreach {name problems} $results {
-    if {[dict exists $misses $name]} {
-        if {[llength $problems] == 0} {
-            puts "noise_parts test: $name is listed as a known miss but passed"
-            incr failed
-        } else {
-            puts "noise_parts test: known miss $name: [dict get $misses $name]"
-            incr missed
-        }
-    } elseif {[llength $problems] > 0} {
-        puts "noise_parts test: see $outdir/$name for the run of $name"
-        incr failed
-    } else {
-        incr passed
-    }
-}
-foreach name [dict keys $misses] {
-    if {![dict exists $results $name]} {
-        puts "noise_parts test: known miss $name has no case"
-        incr failed
-    }
-}
-puts "noise_parts test: $passed passed, $missed known misses, $failed failed"
-if {$failed > 0} {
+# Report the cases, with the known misses printed and not failing
+source [file join [file dirname [file normalize [info script]]] .. summary.tcl]
+set misses [read_known_misses $cases_dir/known_misses]
+if {[report_results "noise_parts test:" $outdir $results $misses] > 0} {
     exit 1
 }
