@@ -84,3 +84,14 @@ temperature-independent reference, set by a calibration at two
 temperatures. That is outside this design, whose trim is by the
 specification mirrored from the pair's tail, so no attempt was made. The row
 stays listed as missed.
+
+After the repairs of the latch, the bias start-up, the trim cascodes and
+the second stage's noise, the sign-off run of commit a4cd9b5 gave 0.76 to
+5.83 uV/C over the eight samples at tt, worst in sample 3, six of them above
+1 uV/C. The samples are other draws than those above, because the extracted
+trim lists its devices in another order and the second stage has new
+devices (rppd resistors in its NMOS mirror's sources, a smaller mirror), so
+the table was not remade. The untrimmed offset over the eight samples at
+each corner spans 271 to 1589 uV on that commit against 251 to 1381 uV on
+commit 26858b0. Whether the smaller mirror adds to the threshold part of
+that offset or the new draws alone move it has not been separated.

@@ -28,32 +28,35 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst). It is written for you a
 
 ## Results
 
-The figures below come from the run of `signoff run signoff/islet.toml` that `.ci/run` made on a clean clone of commit 26858b0, with islet_pair and islet_trim extracted from their layout and the other leaves on the schematic with estimated wire loads. Every row of the specification and of the project's own was met there, and the runs on commits 815f7e9 and 945dd04 gave the same figures for the rows that they had. The run's one failed item was the planted logic fault, whose bench then gave no figure; commit beb4a72 fixed that (doc/notes/logic_bench_exit.rst). `.ci/run` on a clean clone of commit 414b854 then ended SIGNOFF PASS on all three configurations, the planted faults caught, with the same figures, in 16 min 25 s, and so did the run on commit f1b4b8c, in 18 min 22 s. Each offset includes three sigma of the decision noise, taken from .noise with the amplifier in the preset state at the same corner (46.7 uV at tt, 42.9 at ss_cold, 47.6 at ff_hot). The rows marked as the project's own are not in the specification. The datasheet has the same figures at each corner.
+The figures below come from `signoff run signoff/islet.toml` as `make test` ran it on commit a4cd9b5, with islet_pair and islet_trim extracted from their layout and the other leaves on the schematic with estimated wire loads. It ended SIGNOFF PASS, the three planted faults caught, as did the configurations of the two drawn leaves. That commit carries the repairs of the review of commit 37f2e6b: a latch whose nodes never float, a bias start-up and trim cascodes that stay within the supplies, and a second stage with less noise (doc/design_review.rst, F1 to F3). Each offset includes three sigma of the decision noise, taken from .noise with the amplifier in the preset state at the same corner (42.1 uV at tt, 38.9 at ss_cold, 42.7 at ff_hot). The rows marked as the project's own are not in the specification. The datasheet has the same figures at each corner.
 
 | row | limit | result | worst at | status |
 |---|---|---|---|---|
-| offset after calibration, tt, 4 mismatch samples (function_tt) | at most 150 uV | 47.9 to 86.9 uV | tt sample 3 | met |
-| offset after calibration, nominal devices (function) | at most 150 uV | 50.3 to 74.5 uV | ss_cold | met |
-| offset after calibration, 8 samples at each corner (offset) | at most 150 uV | 47.9 to 100.5 uV | tt sample 5 | met |
-| offset before trim, 8 samples at each corner | reported | 251 to 1381 uV | | |
+| offset after calibration, tt, 4 mismatch samples (function_tt) | at most 150 uV | 44.6 to 61.6 uV | tt sample 2 | met |
+| offset after calibration, nominal devices (function) | at most 150 uV | 45.2 to 86.6 uV | ff_hot | met |
+| offset after calibration, 8 samples at each corner (offset) | at most 150 uV | 38.9 to 112.5 uV | ff_hot sample 3 | met |
+| offset before trim, 8 samples at each corner | reported | 271 to 1589 uV | | |
 | calibration time, enable to final code | at most 20 us | 17.11 to 17.14 us | ss_cold | met |
-| open-loop DC gain, extracted core in place | at least 70 dB | 111.5 to 128.8 dB | ff_hot | met |
-| unity-gain frequency into 10 pF | at least 4 MHz | 5.51 to 7.96 MHz | ss_cold | met |
-| phase margin into 10 pF | at least 55 deg | 65.7 to 72.3 deg | ff_hot | met |
-| phase margin of the preset follower (own) | at least 55 deg | 66.6 to 73.7 deg | ff_hot | met |
-| wake-up to 0.1 %, unity gain, 10 pF, worst of codes 0 and +-127 | at most 2 us | 0.67 to 1.73 us | ss_cold | met |
-| supply current in normal operation, tt | at most 300 uA | 281.9 uA | tt | met |
-| vdd current in power-down, 85 C | at most 100 nA | 4.0 to 9.1 nA | ff_hot | met |
+| open-loop DC gain, extracted core in place | at least 70 dB | 119.8 to 134.4 dB | ff_hot | met |
+| unity-gain frequency into 10 pF | at least 4 MHz | 5.48 to 7.66 MHz | ss_cold | met |
+| phase margin into 10 pF | at least 55 deg | 64.0 to 72.7 deg | ff_hot | met |
+| phase margin of the preset follower (own) | at least 55 deg | 65.0 to 74.0 deg | ff_hot | met |
+| wake-up to 0.1 %, unity gain, 10 pF, worst of codes 0 and +-127 | at most 2 us | 0.67 to 1.79 us | ss_cold | met |
+| supply current in normal operation, tt | at most 300 uA | 281.6 uA | tt | met |
+| vdd current in power-down, 85 C | at most 100 nA | 4.8 to 9.7 nA | ff_hot | met |
 | vdd_logic current in power-down, 85 C | reported | 2.6 to 172.5 nA | ff_hot | |
-| bias start-up to 5 % | at most 1 us | 0.53 us | ff_hot | met |
-| trim step error 15 to 16, 8 samples at each corner (own) | at most 35 uV | 1.8 to 22.3 uV | ff_hot sample 6 | met |
-| trim step error 31 to 32, 8 samples at each corner (own) | at most 35 uV | 3.2 to 31.8 uV | ff_hot sample 6 | met |
-| trim step error 63 to 64, 8 samples at each corner | reported | 11.9 to 32.8 uV | | |
-| offset drift, -40 to 85 C, 8 samples at tt (stretch) | at most 1 uV/C | 0.61 to 4.04 uV/C | tt sample 3 | missed |
-| input noise density at 10 kHz (stretch) | at most 30 nV/rtHz | 29.0 to 34.3 nV/rtHz | ff_hot | missed at tt and ff_hot |
+| bias start-up to 5 % | at most 1 us | 0.37 us | ff_hot | met |
+| trim step error 15 to 16, 8 samples at each corner (own) | at most 35 uV | 1.3 to 22.0 uV | ff_hot sample 5 | met |
+| trim step error 31 to 32, 8 samples at each corner (own) | at most 35 uV | 1.6 to 28.3 uV | ff_hot sample 4 | met |
+| trim step error 63 to 64, 8 samples at each corner | reported | 1.5 to 39.5 uV | | |
+| node excursion beyond the rails, power-up calibration (own) | at most 0.5 V | 0.30 to 0.39 V | ss_cold | met |
+| largest voltage across a 3.3 V device (own) | at most 3.96 V | 3.39 to 3.88 V | ff_hot | met |
+| largest voltage across a 1.2 V device (own) | at most 1.45 V | 1.13 to 1.33 V | ff_hot | met |
+| offset drift, -40 to 85 C, 8 samples at tt (stretch) | at most 1 uV/C | 0.76 to 5.83 uV/C | tt sample 3 | missed |
+| input noise density at 10 kHz (stretch) | at most 30 nV/rtHz | 24.9 to 29.1 nV/rtHz | ff_hot | met |
 | test-mode shift-out, bits that differ from the trim code, 3 samples at tt (own) | 0 | 0 | | met |
-| model against transistors, wake-up time (model_agreement) | at most 15 % | 4.8 to 9.5 % | ff_hot | met |
-| wake-up of the model (own) | at most 2 us | 0.73 to 1.77 us | ss_cold | met |
+| model against transistors, wake-up time (model_agreement) | at most 15 % | 1.7 to 2.5 % | tt | met |
+| wake-up of the model (own) | at most 2 us | 0.67 to 1.76 us | ss_cold | met |
 | trim range of the model at tt (own) | at least 12 mV | 12.69 mV | tt | met |
 | failed checks of the logic testbenches around the model and the controller (logic_bench) | 0 | 0 | | met |
 | unknown logic outputs after reset (Icarus) | 0 | 0 | | met |
@@ -61,16 +64,18 @@ The figures below come from the run of `signoff run signoff/islet.toml` that `.c
 | routed logic, worst setup slack, slow and fast, 5 % derate (flow_setup) | at least 0 ns | 61.39 ns | | met |
 | routed logic, worst hold slack, slow and fast, 5 % derate (flow_hold) | at least 0 ns | 0.13 ns | | met |
 
-The two drawn leaves have configurations of their own, each with one row of the project's own. Both ended SIGNOFF PASS with zero DRC errors and an LVS match in the same `.ci/run` of commit 26858b0.
+The offset drift is worse than the 4.04 uV/C of commit 37f2e6b. The samples are other draws now, because the extracted trim lists its devices in another order and the second stage has new devices, and the untrimmed offset that the drift follows spans 271 to 1589 uV against 251 to 1381 uV before (doc/notes/offset_drift_stretch.rst). The nominal offset at ff_hot rose from 50.3 to 86.6 uV, because the repaired second stage leaves another residual within the half LSB that the search rounds to.
+
+The two drawn leaves have configurations of their own, each with one row of the project's own. Both ended SIGNOFF PASS with zero DRC errors and an LVS match in the same run of commit a4cd9b5.
 
 | leaf | row | limit | result | area | wiring |
 |---|---|---|---|---|---|
 | islet_pair | stage-one pole at ff_hot | at least 32 MHz | 32.4 MHz | 10322 um2 | 618 fF |
-| islet_trim | step error at the carries 15 to 16 and 31 to 32, 8 samples at each corner | at most 0.3 LSB | 0.04 to 0.17 LSB | 6258 um2 | 517 fF |
+| islet_trim | step error at the carries 15 to 16 and 31 to 32, 8 samples at each corner | at most 0.3 LSB | 0.03 to 0.22 LSB | 6380 um2 | 522 fF |
 
-`make cal` on commit fdcd6f9 printed an offset of +71.0 uV before calibration (raw bench, code zero, nominal devices) and -27.6 uV after, code +1, with 46.7 uV of decision noise, so an offset figure of 74.3 uV, and 17.12 us from enable to the final code. `make cal CORNER=ff_hot SAMPLE=2` on commit 6c79f2f printed +584.0 uV before and -14.3 uV after, code +5, with 46.7 uV of decision noise, and 17.11 us, in 2 min 55 s.
+`make cal` on commit fdcd6f9 printed an offset of +71.0 uV before calibration (raw bench, code zero, nominal devices) and -27.6 uV after, code +1, with 46.7 uV of decision noise, so an offset figure of 74.3 uV, and 17.12 us from enable to the final code. `make cal CORNER=ff_hot SAMPLE=2` on commit 6c79f2f printed +584.0 uV before and -14.3 uV after, code +5, with 46.7 uV of decision noise, and 17.11 us, in 2 min 55 s. Both runs predate the repairs.
 
-The crossings of the specification's ranges were run outside CI with `make crossings`; every block works there and the results are in doc/crossings.rst. The pictures of the two leaves are doc/islet_pair.png and doc/islet_trim.png.
+The crossings of the specification's ranges were run outside CI with `make crossings` and, for the offset, the cal bench with another mismatch draw; every block works there and the results are in doc/crossings.rst. The cal bench with four other draws (seeds 11, 21, 22 and 23) at the three corners completed all 96 runs, 38.9 to 114.4 uV (doc/design_review.rst, F1). The pictures of the two leaves are doc/islet_pair.png and doc/islet_trim.png.
 
 ## Running it
 
@@ -185,4 +190,4 @@ A few changes from the block plan are worth knowing. The preset runs the amplifi
 
 A cal run at tt with nominal devices and the pair and trim extracted took 64.4 s on one ngspice thread, its .noise step included (`make cal`, commit fdcd6f9). A run stays under the 3 minutes allowed because the clock is a smooth source that sets no breakpoints and the time step is bounded at 50 ns.
 
-`signoff run signoff/islet.toml` on commit 26858b0 made 110 simulation runs for the specification's rows and the project's own (27 cal, 24 raw, 24 trim_step, 8 drift, 4 current, 3 each of bias, loop, preset_loop, noise, wake and test_mode), 3 runs of the model bench, one of the logic bench and one of the flow, in 14 min 7 s on 8 cores, and then the three planted faults of that configuration in 3 min 30 s. `.ci/run` on a clean clone of that commit with an empty HOME, which also runs the own tests and the configurations of the two drawn leaves, took 18 min 52 s in all, against the 30 minutes allowed. From the times at which each run's deck and log were written, the longest cal run took 77 s (ss_cold sample 4), the longest test_mode run 121 s and the longest model run 116 s (ss_cold, 70 to 80 s of it the transistors' wake).
+`signoff run signoff/islet.toml`, as `make test` ran it on commit a4cd9b5, made 113 simulation runs for the specification's rows and the project's own (27 cal, 24 raw, 24 trim_step, 8 drift, 4 current, 3 each of bias, loop, preset_loop, noise, wake, test_mode and stress), 3 runs of the model bench, one of the logic bench and one of the flow, in 11 min 16 s on 8 cores, and then the three planted faults of that configuration in 2 min 14 s. The whole `make test`, with the own tests and the configurations of the two drawn leaves, took 14 min 9 s, against the 30 minutes allowed for `.ci/run`. From the times at which each run's files were written, the longest cal run took 62 s (ff_hot sample 8), the longest test_mode run 93 s, the longest stress run 64 s with its scan of every node, and the longest model run 76 s (ss_cold).
