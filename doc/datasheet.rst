@@ -157,12 +157,12 @@ Further figures, each from the run named beside it:
 ================================= ============ ============ ============ =======================================
 figure                            tt           ss_cold      ff_hot       source and run
 ================================= ============ ============ ============ =======================================
-LSB at the input                  99.9 uV      79.3 uV      120.1 uV     model, ``make records`` on 19372fd
-trim range at the input           ±12.7 mV     ±10.1 mV     ±15.2 mV     model, ``make records`` on 19372fd
-trim INL, end-point line          -0.42 LSB    -0.40 LSB    -0.42 LSB    model, ``make records`` on 19372fd
-decision noise, three sigma       46.7 uV      42.9 uV      47.6 uV      .noise, ``make records`` on 19372fd
-calibrations within 150 uV        1000 of 1000 1000 of 1000 1000 of 1000 model, ``make records`` on 19372fd
-unity-gain frequency of the model 6.64 MHz     5.65 MHz     8.38 MHz     model, ``make records`` on 19372fd
+LSB at the input                  99.9 uV      79.3 uV      120.1 uV     model, ``make records`` on b567b8e
+trim range at the input           ±12.7 mV     ±10.1 mV     ±15.3 mV     model, ``make records`` on b567b8e
+trim INL, end-point line          ±0.42 LSB    ±0.40 LSB    ±0.42 LSB    model, ``make records`` on b567b8e
+decision noise, three sigma       42.1 uV      38.9 uV      42.7 uV      .noise, ``make records`` on b567b8e
+calibrations within 150 uV        1000 of 1000 1000 of 1000 1000 of 1000 model, ``make records`` on b567b8e
+unity-gain frequency of the model 6.51 MHz     5.64 MHz     7.95 MHz     model, ``make records`` on b567b8e
 ================================= ============ ============ ============ =======================================
 
 The logic, routed by the stock OpenROAD flow at a 4 MHz clock with a 5 %
@@ -175,8 +175,8 @@ Curves
 The curves are drawn by ``make datasheet``, which runs the loop, wake, noise,
 raw and cal benches at every corner (the offsets over the eight mismatch
 samples of the offset rows), takes the trim transfer from ``make records``,
-and plots them with scripts/plots.gp. Those shown were drawn on commit 19372fd
-(after 10 minutes of runs on 8 cores), with islet_pair and islet_trim
+and plots them with scripts/plots.gp. Those shown were drawn on commit 0200371
+(after 8 min 40 s of runs on 8 cores), with islet_pair and islet_trim
 extracted.
 
 The loop gain of the follower into 10 pF at each corner. The phase is that of
@@ -211,7 +211,7 @@ weights of the trim block run. It follows absolute temperature.
 .. image:: trim_transfer.png
 
 The input-referred noise density of the follower. The stretch limit of
-30 nV/rtHz at 10 kHz is met at ss_cold only (doc/notes/input_noise_stretch.rst).
+30 nV/rtHz at 10 kHz is met at every corner (doc/notes/input_noise_stretch.rst).
 
 .. image:: input_noise.png
 

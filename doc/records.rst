@@ -10,7 +10,7 @@ the decision noise that the cal bench's post step finds by .noise, and then
 runs model/records/islet_records.sv in Icarus. scripts/records_measure.tcl
 holds the measurements, which tests/records/run.tcl tests on known answers.
 
-The figures below are from ``make records`` on commit a4cd9b5. It took
+The figures below are from ``make records`` on commit b567b8e, whose circuits are those of a4cd9b5. It took
 4 min 48 s, of which 83 s were the bench runs.
 
 Trim transfer
