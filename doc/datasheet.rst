@@ -162,7 +162,7 @@ trim range at the input           ±12.7 mV     ±10.1 mV     ±15.3 mV     mode
 trim INL, end-point line          ±0.42 LSB    ±0.40 LSB    ±0.42 LSB    model, ``make records`` on b567b8e
 decision noise, three sigma       42.1 uV      38.9 uV      42.7 uV      .noise, ``make records`` on b567b8e
 calibrations within 150 uV        1000 of 1000 1000 of 1000 1000 of 1000 model, ``make records`` on b567b8e
-unity-gain frequency of the model 6.51 MHz     5.64 MHz     7.95 MHz     model, ``make records`` on b567b8e
+unity-gain frequency of the model 6.64 MHz     5.66 MHz     8.37 MHz     model, ``make records`` on b567b8e
 ================================= ============ ============ ============ =======================================
 
 The logic, routed by the stock OpenROAD flow at a 4 MHz clock with a 5 %

@@ -191,25 +191,25 @@ Results
 -------
 
 The figures below were printed by the model bench in the runs that
-``make records`` made on commit 19372fd (``signoff sim signoff/islet.toml model
+``make records`` made on commit b567b8e (``signoff sim signoff/islet.toml model
 --corner CORNER``), with islet_pair and islet_trim extracted and the other
-leaves on the schematic, nominal devices. A corner's run took about 2 minutes on one thread, 70 to 80 s
+leaves on the schematic, nominal devices. A corner's run took 66 to 76 s on one thread, most
 of it the transistors' wake.
 
 ============================== ====== ======= ======
 figure                         tt     ss_cold ff_hot
 ============================== ====== ======= ======
-wake_err_pct (limit 15 %)      7.16   4.81    9.49
-worst code                     −127   0       +127
-model wake, slowest, µs        1.034  1.769   0.732
-transistors' wake, slowest, µs 0.964  1.729   0.669
+wake_err_pct (limit 15 %)      2.49   1.80    1.69
+worst code                     −127   +127    −127
+model wake, slowest, µs        0.979  1.758   0.673
+transistors' wake, slowest, µs 1.004  1.789   0.673
 range_mv                       12.69  10.07   15.25
 lsb_uv                         99.91  79.26   120.07
-ugb_mhz                        6.64   5.65    8.38
-slew_v_per_us (rising)         2.85   1.96    4.29
+ugb_mhz                        6.64   5.66    8.37
+slew_v_per_us (rising)         2.74   1.88    4.13
 gm1_us                         272.0  256.5   306.5
 slope_n                        1.533  1.592   1.529
-comp_offset_mv                 −0.259 −0.256  −0.263
+comp_offset_mv                 −0.234 −0.255  −0.236
 ============================== ====== ======= ======
 
 The wake of each code, model against transistors, in µs:
@@ -217,18 +217,18 @@ The wake of each code, model against transistors, in µs:
 ====== =========== =========== ===========
 code   tt          ss_cold     ff_hot
 ====== =========== =========== ===========
-0      1.000/0.954 1.731/1.652 0.697/0.653
-+127   1.001/0.960 1.733/1.685 0.732/0.669
-−127   1.033/0.964 1.769/1.729 0.696/0.657
+0      0.969/0.989 1.752/1.780 0.668/0.659
++127   0.970/0.995 1.754/1.787 0.665/0.673
+−127   0.979/1.004 1.758/1.789 0.673/0.662
 ====== =========== =========== ===========
 
-The model wakes later than the transistors at every corner and code. At tt
+The worst code is the one with the largest error. The model wakes within 0.03 us of the transistors at every corner and code, a little earlier at tt and ss_cold. At tt
 and ss_cold out starts low in power-down and rises, and at ff_hot it starts
 at the supply and falls. The range is PTAT, so it is 10.07 mV at ss_cold
 (−40 °C), below the specification's 12 mV that holds at 27 °C. The comparator
 offsets are those of nominal devices and carry no mismatch.
 
 With the planted fault applied to a copy (``make netlist`` after the patch),
-the same command at ss_cold printed wake_us = 2.936 µs against 2.985 µs on the
+the same command at ss_cold on commit 19372fd printed wake_us = 2.936 µs against 2.985 µs on the
 transistors (wake_err_pct 1.66), so model_wake fails, as the fault entry
 expects, while the model still agrees with the faulted transistors.
