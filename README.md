@@ -28,7 +28,7 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst). It is written for you a
 
 ## Results
 
-The figures below come from `signoff run signoff/islet.toml` as `make test` ran it on commit a4cd9b5, with islet_pair and islet_trim extracted from their layout and the other leaves on the schematic with estimated wire loads. It ended SIGNOFF PASS, the three planted faults caught, as did the configurations of the two drawn leaves. That commit carries the repairs of the review of commit 37f2e6b: a latch whose nodes never float, a bias start-up and trim cascodes that stay within the supplies, and a second stage with less noise (doc/design_review.rst, F1 to F3). Each offset includes three sigma of the decision noise, taken from .noise with the amplifier in the preset state at the same corner (42.1 uV at tt, 38.9 at ss_cold, 42.7 at ff_hot). The rows marked as the project's own are not in the specification. The datasheet has the same figures at each corner.
+The figures below come from `signoff run signoff/islet.toml` as `make test` ran it on commit a4cd9b5, with islet_pair and islet_trim extracted from their layout and the other leaves on the schematic with estimated wire loads. It ended SIGNOFF PASS, the three planted faults caught, as did the configurations of the two drawn leaves. `.ci/run` on a clean clone of commit 759874a, with an empty HOME, then ended SIGNOFF PASS on all three configurations with the same figures, in 13 min 22 s. That commit carries the repairs of the review of commit 37f2e6b: a latch whose nodes never float, a bias start-up and trim cascodes that stay within the supplies, and a second stage with less noise (doc/design_review.rst, F1 to F3). Each offset includes three sigma of the decision noise, taken from .noise with the amplifier in the preset state at the same corner (42.1 uV at tt, 38.9 at ss_cold, 42.7 at ff_hot). The rows marked as the project's own are not in the specification. The datasheet has the same figures at each corner.
 
 | row | limit | result | worst at | status |
 |---|---|---|---|---|
