@@ -58,7 +58,9 @@ let fall_ns = 1e9 * max(t_out_fall, t_outb_rise)
 let skew_ns = 1e9 * max(abs(t_out_rise - t_outb_fall), abs(t_out_fall - t_outb_rise))
 echo "rise_ns = $&rise_ns"
 echo "fall_ns = $&fall_ns"
+let delay_ns = max(rise_ns, fall_ns)
 echo "skew_ns = $&skew_ns"
+echo "delay_ns = $&delay_ns"
 
 * Check full swing in both states
 meas tran out_high find v(out_f) at=19u

@@ -372,6 +372,7 @@ deck ls_out_edges_slower benches/block/ls.sp {ls.spice kit.spice} \
     rise_ns 3.0 0.05
     fall_ns 4.0 0.05
     skew_ns 2.5 0.05
+    delay_ns 4.0 0.05
     swing_loss_mv 0 0.01
     static_high_na 4 0.01
     static_low_na 1 0.01
@@ -387,6 +388,7 @@ deck ls_outb_edges_slower benches/block/ls.sp {ls.spice kit.spice} \
     rise_ns 3.5 0.05
     fall_ns 2.5 0.05
     skew_ns 1.5 0.05
+    delay_ns 3.5 0.05
     static_high_na 1.5 0.01
     static_low_na 6 0.01
     static_na 6 0.01
@@ -411,10 +413,10 @@ deck ls_slow_ramp_worse benches/block/ls.sp {ls.spice kit.spice} [ls_params defa
     default_out_end_v 0.3 0.002
 }
 deck ls_stuck_low benches/block/ls.sp {ls.spice kit.spice} [ls_params stuck 1] {
-    fails rise_ns fall_ns skew_ns
+    fails rise_ns fall_ns skew_ns delay_ns
 }
 deck ls_stopped benches/block/ls.sp {ls.spice kit.spice} [ls_params stop_at 0.5m] {
-    fails rise_ns fall_ns skew_ns swing_loss_mv static_high_na static_low_na static_na
+    fails rise_ns fall_ns skew_ns delay_ns swing_loss_mv static_high_na static_low_na static_na
     default_out_v default_outb_drop_v default_out_end_v static_default_na
 }
 
