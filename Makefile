@@ -6,6 +6,7 @@ CORNER ?= tt
 NOISE_CORNERS ?= tt,ff_hot,ss_low_hot_wcs
 SAMPLE ?= 0
 LAYERS = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+LEAVES = $(sort $(basename $(notdir $(wildcard layout/*.tcl))))
 
 .PHONY: all netlist logic model layout rules pictures cal crossings noise_parts records datasheet flow test signoff clean
 
@@ -24,11 +25,12 @@ layout:
 	$(TCLSH) scripts/layout.tcl
 
 rules: layout
-	$(TCLSH) scripts/rules.tcl build/layout/islet_pair.gds build/layout/islet_trim.gds
+	$(TCLSH) scripts/rules.tcl $(LEAVES:%=build/layout/%.gds)
 
 pictures: layout
-	$(PYTHON_EXE) scripts/layout_png.py build/layout/islet_pair.gds $(LAYERS) doc/islet_pair.png
-	$(PYTHON_EXE) scripts/layout_png.py build/layout/islet_trim.gds $(LAYERS) doc/islet_trim.png
+	for leaf in $(LEAVES); do \
+		$(PYTHON_EXE) scripts/layout_png.py build/layout/$$leaf.gds $(LAYERS) doc/$$leaf.png || exit 1; \
+	done
 
 cal: all
 	$(TCLSH) scripts/cal.tcl $(CORNER) $(SAMPLE)

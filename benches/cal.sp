@@ -12,7 +12,8 @@ islet power-up calibration, follower at mid-supply
 * Clock at 4 MHz with edges of about 3 ns
 * A smooth source sets no breakpoints, which would cut the time step at every
 * edge and double the run time.
-Bclk clk_source 0 V = {vdd_logic}*0.5*(1 + tanh(12*sin(2*pi*4e6*(time - 100n))))
+* It swings with the supply ramp, as a driver on vdd_logic would.
+Bclk clk_source 0 V = {vdd_logic}*v(ramp)*0.5*(1 + tanh(12*sin(2*pi*4e6*(time - 100n))))
 Rclk clk_source clk 200
 
 * Reset, then enable, which starts the calibration

@@ -10,7 +10,7 @@ islet supply currents, active and in power-down
 .include $ROOT/benches/power_up.inc
 
 * Clock at 4 MHz with edges of about 3 ns, stopped low before the power-down
-Bclk clk_source 0 V = {vdd_logic}*0.5*(1 + tanh(12*sin(2*pi*4e6*(time - 100n))))*(time < 25.7875u)
+Bclk clk_source 0 V = {vdd_logic}*v(ramp)*0.5*(1 + tanh(12*sin(2*pi*4e6*(time - 100n))))*(time < 25.7875u)
 Rclk clk_source clk 200
 
 * Reset, enable and calibrate, then power down at 26 us with the clock stopped

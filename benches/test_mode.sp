@@ -10,7 +10,7 @@ islet test mode, calibration started by the test pin and the code shifted out
 .include $ROOT/benches/power_up.inc
 
 * Clock at 4 MHz, rising at 100 ns plus whole periods
-Bclk clk_source 0 V = {vdd_logic}*0.5*(1 + tanh(12*sin(2*pi*4e6*(time - 100n))))
+Bclk clk_source 0 V = {vdd_logic}*v(ramp)*0.5*(1 + tanh(12*sin(2*pi*4e6*(time - 100n))))
 Rclk clk_source clk 200
 
 * Reset and enable, which run the power-up calibration

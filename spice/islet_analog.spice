@@ -1,11 +1,9 @@
 * islet analog core
 
-* Estimated wire loads
-* Values are routing estimates of about 0.1 fF/um. The wiring inside each
-* leaf that is not drawn yet sits in a subcircuit of its own; a drawn leaf
-* has none, because its extraction carries it. The routes between the
-* leaves stay here whatever is drawn, estimated from the planned distances
-* between the leaves' pins.
+* Estimated routes between the leaves
+* Values are routing estimates of about 0.1 fF/um over the planned distances
+* between the leaves' pins. Every leaf is drawn, and its extraction carries
+* the wiring inside it, so only the routes between the leaves stay here.
 .subckt islet_routes dl dr tapl tapr vbn vcasn inp inn fb vss
 * dl and dr from the pair to the trim array and the second stage
 Cdl dl vss 18f
@@ -22,27 +20,20 @@ Cinn inn vss 20f
 Cfb fb vss 20f
 .ends
 
-.subckt islet_stage2_wires dl dr out vbp vss
-Cdl dl vss 5f
-Cdr dr vss 5f
+.subckt islet_routes_out out vbp vref cmp bias_ok vss
+* out from the second stage to the comparator and the pin
 Cout out vss 30f
+* vbp from the bias cell to the second stage and the comparator
 Cvbp vbp vss 40f
-.ends
-
-.subckt islet_bias_wires vbn vcasn vbp bias_ok vss
-Cvbn vbn vss 50f
-Cvcasn vcasn vss 30f
-Cvbp vbp vss 40f
+* vref from the pin to the pair, the second stage and the comparator
+Cvref vref vss 20f
+* the comparator's and the bias cell's flags to the logic's pins
+Ccmp cmp vss 20f
 Cok bias_ok vss 20f
 .ends
 
-.subckt islet_comp_wires out vref cmp vss
-Cout out vss 10f
-Cvref vref vss 20f
-Ccmp cmp vss 20f
-.ends
-
-.subckt islet_ls_wires out outb vss
+* One shifter's outputs to the switch gates that they drive
+.subckt islet_ls_route out outb vss
 Cout out vss 15f
 Coutb outb vss 15f
 .ends
@@ -69,23 +60,22 @@ Xlb3 mag3_l b3 b3_n vdd vdd_logic vss islet_ls
 Xlb4 mag4_l b4 b4_n vdd vdd_logic vss islet_ls
 Xlb5 mag5_l b5 b5_n vdd vdd_logic vss islet_ls
 Xlb6 mag6_l b6 b6_n vdd vdd_logic vss islet_ls
-Xwpd pd_n pd vss islet_ls_wires
-Xwcal cal cal_n vss islet_ls_wires
-Xwpre pre pre_n vss islet_ls_wires
-Xwstrobe strobe strobe_n vss islet_ls_wires
-Xwhalf half half_n vss islet_ls_wires
-Xwsign sign sign_n vss islet_ls_wires
-Xwb0 b0 b0_n vss islet_ls_wires
-Xwb1 b1 b1_n vss islet_ls_wires
-Xwb2 b2 b2_n vss islet_ls_wires
-Xwb3 b3 b3_n vss islet_ls_wires
-Xwb4 b4 b4_n vss islet_ls_wires
-Xwb5 b5 b5_n vss islet_ls_wires
-Xwb6 b6 b6_n vss islet_ls_wires
+Xrpd pd_n pd vss islet_ls_route
+Xrcal cal cal_n vss islet_ls_route
+Xrpre pre pre_n vss islet_ls_route
+Xrstrobe strobe strobe_n vss islet_ls_route
+Xrhalf half half_n vss islet_ls_route
+Xrsign sign sign_n vss islet_ls_route
+Xrb0 b0 b0_n vss islet_ls_route
+Xrb1 b1 b1_n vss islet_ls_route
+Xrb2 b2 b2_n vss islet_ls_route
+Xrb3 b3 b3_n vss islet_ls_route
+Xrb4 b4 b4_n vss islet_ls_route
+Xrb5 b5 b5_n vss islet_ls_route
+Xrb6 b6 b6_n vss islet_ls_route
 
 * Bias
 Xbias pd_n pd vbn vcasn vbp bias_ok vdd vdd_logic vss islet_bias
-Xwbias vbn vcasn vbp bias_ok vss islet_bias_wires
 
 * Input pair with tapped loads
 Xpair inp inn vref cal cal_n pre pre_n fb vbn vcasn dl dr tapl tapr vdd vss islet_pair
@@ -96,12 +86,11 @@ Xtrim sign sign_n b0 b0_n b1 b1_n b2 b2_n b3 b3_n b4 b4_n b5 b5_n b6 b6_n half h
 
 * Routes between the leaves
 Xroutes dl dr tapl tapr vbn vcasn inp inn fb vss islet_routes
+Xroutes_out out vbp vref cmp bias_ok vss islet_routes_out
 
 * Second stage and output
 Xstage2 dl dr out cal cal_n pre pre_n pd vbp vref vdd vss islet_stage2
-Xwstage2 dl dr out vbp vss islet_stage2_wires
 
 * Comparator
 Xcomp out vref strobe strobe_n cal cal_n vbp cmp vdd vdd_logic vss islet_comp
-Xwcomp out vref cmp vss islet_comp_wires
 .ends

@@ -23,7 +23,8 @@ step logic [list tclsh tests/logic/run.tcl]
 step model [list tclsh tests/model/run.tcl]
 step rules_cases [list tclsh tests/rules.tcl]
 step flow_cases [list tclsh tests/flow/run.tcl]
-step rules [list tclsh scripts/rules.tcl build/layout/islet_pair.gds build/layout/islet_trim.gds]
+set leaves [lmap script [lsort [glob layout/*.tcl]] {file rootname [file tail $script]}]
+step rules [list tclsh scripts/rules.tcl {*}[lmap leaf $leaves {string cat build/layout/ $leaf .gds}]]
 
 # Sign-off runs whole on every configuration whatever the own tests found, the whole IP's last
 set status 0

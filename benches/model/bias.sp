@@ -11,7 +11,8 @@ Rpd_n pd_n_drive pd_n 10k
 Rpd pd_drive pd 10k
 
 X1 pd_n pd vbn vcasn vbp bias_ok vdd vdd_logic 0 islet_bias
-Xwires vbn vcasn vbp bias_ok 0 islet_bias_wires
+Xroutes 0 0 0 0 vbn vcasn 0 0 0 0 islet_routes
+Xroutes_out 0 vbp 0 0 bias_ok 0 islet_routes_out
 
 * Tail of the input pair, measured
 Vtail tail 0 1.1

@@ -7,7 +7,6 @@ Vlogic vdd_logic 0 {vdd_logic}
 Vpd_n pd_n 0 {vdd}
 Vpd pd 0 0
 Xbias pd_n pd vbn vcasn vbp bias_ok vdd vdd_logic 0 islet_bias
-Xbias_wires vbn vcasn vbp bias_ok 0 islet_bias_wires
 
 * out ramps across vref by 15 mV each way, both through 1 kohm
 Vcm cm 0 {vdd/2}
@@ -26,7 +25,7 @@ Rstrobe strobe_drive strobe 500
 Rstrobe_n strobe_n_drive strobe_n 500
 
 Xdut inp inn strobe strobe_n cal cal_n vbp cmp vdd vdd_logic 0 islet_comp
-Xwires inp inn cmp 0 islet_comp_wires
+Xroutes_out inp vbp inn cmp bias_ok 0 islet_routes_out
 Ccmp cmp 0 5f
 
 .control

@@ -16,7 +16,6 @@ Vlogic vdd_logic 0 {vdd_logic}
 Vpd_n pd_n 0 {vdd}
 Vpd pd 0 0
 Xbias pd_n pd vbn vcasn vbp bias_ok vdd_source vdd_logic 0 islet_bias
-Xbias_wires vbn vcasn vbp bias_ok 0 islet_bias_wires
 
 * Differential input around mid-supply
 Vinp inp 0 dc {vdd/2} ac 0.5

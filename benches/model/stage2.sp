@@ -12,7 +12,6 @@ Vlogic vdd_logic 0 {vdd_logic}
 Vpd_n pd_n_bias 0 {vdd}
 Vpd pd_bias 0 0
 Xbias pd_n_bias pd_bias vbn vcasn vbp_ref bias_ok vdd vdd_logic 0 islet_bias
-Xbias_wires vbn vcasn vbp_ref bias_ok 0 islet_bias_wires
 Vawake awake 0 1
 Vrelease release 0 PWL(0 0 1u 0 1.005u 1)
 Benable enable 0 V = max(v(awake), v(release))
@@ -40,7 +39,7 @@ Bdl dl 0 V = {drain_v} + v(gain) * (v(out_slow) - {vdd/2}) - v(step) / 2
 Bdr dr 0 V = {drain_v} + v(step) / 2
 
 Xdut dl dr out cal cal_n pre pre_n pd vbp vref vdd 0 islet_stage2
-Xwires dl dr out vbp 0 islet_stage2_wires
+Xroutes_out out vbp vref 0 bias_ok 0 islet_routes_out
 Cload out 0 10p
 
 * Hold out at a known level in power-down, ground for the rise and vdd for the fall

@@ -9,7 +9,6 @@ Vlogic vdd_logic 0 {vdd_logic}
 Vpd_n pd_n 0 {vdd}
 Vpd pd 0 0
 Xbias pd_n pd vbn vcasn vbp bias_ok vdd vdd_logic 0 islet_bias
-Xbias_wires vbn vcasn vbp bias_ok 0 islet_bias_wires
 
 * Outputs held at the levels of the pair's drains and taps
 Vtapl tapl 0 {tap_v}
