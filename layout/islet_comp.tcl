@@ -220,6 +220,10 @@ set ybottom -25.4
 
 puts "layout: devices"
 
+# Neighbours in a row share the ring line between them. A device with a
+# neighbour to its west leaves that line's contacts to the neighbour (glc 0),
+# because two rows of contacts at different pitches merge into bars.
+
 # Input pair, dummy A B B A dummy in one strip
 set pl 1.0
 set ppitch [expr {$pl + 0.38}]
@@ -233,7 +237,6 @@ proc pg {index} {
     return [expr {($index - 2.5) * $ppitch}]
 }
 set pairtop [expr {$ya + 2.72}]
-set pairbottom [expr {$ya - 2.72}]
 
 # Tail and bias switches, in a vdd well of their own west of the pair
 place MT sg13_hv_pmos -10.8 [expr {$topa - 4.59}] 8 4 viadrn 0 glc 0
@@ -394,7 +397,7 @@ bridge M12 M10
 # o1 and o2: drains in R5 on Metal3, up to R4 on Metal4
 set ylatch [yc M13]
 set yo [expr {[yc M9] - 0.15}]
-foreach {inner reset latch trunk} [list M11 M13 M9 [sx M11 R] M12 M14 M10 [sx M12 L]] {
+foreach {reset trunk} [list M13 [sx M11 R] M14 [sx M12 L]] {
     set side [expr {$trunk < 0 ? "R" : "L"}]
     fatten $reset $side
     track $ylatch [sx $reset $side] $trunk [list [sx $reset $side] $trunk] [list $trunk]
@@ -402,15 +405,19 @@ foreach {inner reset latch trunk} [list M11 M13 M9 [sx M11 R] M12 M14 M10 [sx M1
     up4 $trunk $yo
 }
 
-# Crossings between R5 and R4, o1 below o2. The two nets have equal Metal2
-# and Metal3 lengths.
+# Crossings between R5 and R4. o2 runs high, and o1 runs high too until it
+# drops under o2 to cross, so both pass the strobe pads and the inverter
+# gates at the same height. The two nets have equal Metal2 lengths.
 set yo1 [expr {$y5t + 0.6}]
-set yo2 [expr {$y5t + 1.2}]
-stub M17 top $yo1
-stub M18 bot $yo1
+set yo2 [expr {$y5t + 1.45}]
+set xjog -1.45
+stub M17 top $yo2
+stub M18 bot $yo2
 stub M19 top $yo2
 stub M20 bot $yo2
-track $yo1 [xc M17] [xc M12] [list [xc M17] [xc M18] [xc M12]] [list [sx M11 R]]
+track $yo2 [xc M17] $xjog [list [xc M17] [xc M18]]
+vwire m3 $xjog $yo1 $yo2
+track $yo1 $xjog [xc M12] [list [xc M12]] [list [sx M11 R]]
 track $yo2 [xc M11] [xc M19] [list [xc M11] [xc M20] [xc M19]] [list [sx M12 L]]
 
 puts "layout: inverters and strobe"
@@ -419,10 +426,12 @@ set ystrobe [expr {$y5t - 2.18 - 0.6}]
 set ysn [expr {$ystrobe - 0.6}]
 set ycaln2 [expr {$ysn - 0.6}]
 
-# strobe on the bottom pads of the reset devices
+# strobe on the bottom pads of the reset devices, down the axis to the
+# south edge, so that it couples alike into o1 and o2
 stub M13 bot $ystrobe
 stub M14 bot $ystrobe
-track $ystrobe $xwest [xc M14] [list [xc M13] [xc M14]]
+track $ystrobe [xc M13] [xc M14] [list [xc M13] [xc M14]] {0}
+vwire m4 0 $ybottom $ystrobe
 
 # sn and sp: inverter outputs down to the gates of the set-reset latch
 fatten M18 R
@@ -444,7 +453,8 @@ stub M26 top $ycaln2
 track $ycaln2 $xcaln [xc M26] [list [xc M26]] [list $xcaln]
 
 # strobe_n has no device in the comparator
-hwire m3 $xwest [expr {$xwest + 1.0}] $ysn
+set xstroben -3.0
+vwire m4 $xstroben $ybottom [expr {$ybottom + 1.0}]
 
 puts "layout: set-reset latch and down-shifter"
 
@@ -509,8 +519,8 @@ pin inn m4 -1.0 [expr {$ytop - 0.2}]
 pin cal_n m3 [expr {$xwest + 0.2}] $ycaln
 pin cal m3 [expr {$xwest + 0.2}] $ycal
 pin vbp m3 [expr {$xwest + 0.2}] $yvbp
-pin strobe m3 [expr {$xwest + 0.2}] $ystrobe
-pin strobe_n m3 [expr {$xwest + 0.2}] $ysn
+pin strobe m4 0 [expr {$ybottom + 0.2}]
+pin strobe_n m4 $xstroben [expr {$ybottom + 0.2}]
 pin cmp m2 $xcmp [expr {$ybottom + 0.2}]
 pin vdd_logic m1 [xc M31] [expr {$ybottom + 0.2}]
 pin vdd m1 $xvdd [yc M17]

@@ -361,6 +361,31 @@ deck comp_stopped benches/block/comp.sp $comp_cells [comp_params stop_at 30u] {
     kick_inn_mv kick_fc i_on_ua i_off_na i_off_vbp0_na
 }
 
+# Comparator decision bench
+# The stand-in decides once the strobe has been high for delay_small, and
+# for a 0 after fall_extra more; cmp then crosses half of vdd_logic 69 ps
+# later.
+set decision_cells {comp.spice kit.spice}
+deck decision_rise_slower benches/block/comp_decision.sp $decision_cells [comp_params] {
+    t_rise_ns 6.07 0.05
+    t_fall_ns 4.57 0.05
+    t_decide_ns 6.07 0.05
+}
+deck decision_fall_slower benches/block/comp_decision.sp $decision_cells [comp_params fall_extra 3n] {
+    t_rise_ns 6.07 0.05
+    t_fall_ns 9.07 0.05
+    t_decide_ns 9.07 0.05
+}
+deck decision_wrong_at_5mv benches/block/comp_decision.sp $decision_cells [comp_params vos 7m] {
+    rejects {^decision: 2 of 4 decisions at 5 mV are wrong or late$} t_rise_ns t_fall_ns t_decide_ns
+}
+deck decision_never_decides benches/block/comp_decision.sp $decision_cells [comp_params delay_small 1] {
+    fails t_rise_ns t_fall_ns t_decide_ns
+}
+deck decision_stopped benches/block/comp_decision.sp $decision_cells [comp_params stop_at 5u] {
+    rejects {^decision: the transient stopped} t_rise_ns t_fall_ns t_decide_ns
+}
+
 # Level shifter block bench
 # Each edge crosses half of vdd after its own delay. With vdd_logic down,
 # out follows the fast ramp's 3.3 V/us times default_kick. The sag of outb
