@@ -86,8 +86,11 @@ proc terminal {channel net x y} {
 # its row. Gates shorter than 0.72 um get a Metal2 tongue for the minimum
 # area, and strips narrower than 0.8 um a Metal2 tab on their outer side.
 proc device_row {channel base x0 devices} {
+    # Place every device first, so that each can then be raised to the top
+    # of its row, where its stubs to the channel are shortest
     set x $x0
     set top $base
+    set spots {}
     foreach entry $devices {
         lassign $entry name type width length strips gates body gap
         if {$gap eq ""} {
@@ -95,17 +98,32 @@ proc device_row {channel base x0 devices} {
         }
         set nf [llength $gates]
         set finger [expr {$width / double($nf)}]
-        set low_voltage [string match sg13_lv_* $type]
         set extra {}
-        if {$low_voltage} {
+        if {[string match sg13_lv_* $type]} {
             set extra {viasrc 0 viadrn 0}
         }
         set x [expr {$x + $gap}]
         lassign [place $name $type $x $base w $finger l $length nf $nf guard 1 {*}$extra] sizex sizey
-        set xc [expr {$x + $sizex / 2.0}]
-        set yc [expr {$base + $sizey / 2.0}]
+        lappend spots [list $x $sizex $sizey]
         set x [expr {$x + $sizex}]
         set top [expr {max($top, $base + $sizey)}]
+    }
+    set right $x
+
+    foreach entry $devices spot $spots {
+        lassign $entry name type width length strips gates body gap
+        lassign $spot x sizex sizey
+        set nf [llength $gates]
+        set finger [expr {$width / double($nf)}]
+        set low_voltage [string match sg13_lv_* $type]
+
+        # Raise the device to the top of the row
+        set y [grid [expr {$top - $sizey}]]
+        select cell $name
+        move to [grid $x] $y
+        select clear
+        set xc [expr {$x + $sizex / 2.0}]
+        set yc [expr {$y + $sizey / 2.0}]
 
         set pitch [expr {$length + 0.38}]
         set pad [expr {$finger / 2.0 + 0.22}]
@@ -164,7 +182,7 @@ proc device_row {channel base x0 devices} {
         cut 2 $ring_x [expr {$ring_y + 0.25}]
         terminal $channel $body $ring_x [expr {$ring_y + 0.25}]
     }
-    return [list $x $top]
+    return [list $right $top]
 }
 
 # Tracks of one channel, from its lowest y up
@@ -179,7 +197,15 @@ proc channel {channel base} {
             lappend nets $net
         }
     }
+    # Put sense on the lowest track with a free track above it. Its stubs
+    # then cross no other track, and the start-up sees less of sense on
+    # static nets.
     set y [expr {$base + 0.4}]
+    if {"sense" in $nets} {
+        dict set tracks $channel sense $y
+        set y [expr {$y + 2 * $track_pitch}]
+        set nets [lsearch -all -inline -exact -not $nets sense]
+    }
     foreach net $nets {
         dict set tracks $channel $net $y
         set y [expr {$y + $track_pitch}]
@@ -204,22 +230,24 @@ set rpitch 0.98
 set spitch 1.48
 
 # Column positions, left to right
+# RK stands at the east end, next to the spines, so that kick and limit
+# reach the start-up devices over a short run.
 set x [expr {$bank_x + 1.9}]
 for {set index 0} {$index < 7} {incr index} {
     lappend rs_x $x
     set x [expr {$x + $spitch}]
 }
 set x [expr {$x - $spitch + 1.23}]
-for {set index 0} {$index < 20} {incr index} {
-    lappend rk_x $x
-    set x [expr {$x + $rpitch}]
-}
 for {set index 0} {$index < 50} {incr index} {
     lappend rv_x $x
     set x [expr {$x + $rpitch}]
 }
 for {set index 0} {$index < 5} {incr index} {
     lappend rf_x $x
+    set x [expr {$x + $rpitch}]
+}
+for {set index 0} {$index < 20} {incr index} {
+    lappend rk_x $x
     set x [expr {$x + $rpitch}]
 }
 set bank_right [expr {$x - $rpitch + 1.65}]
@@ -273,10 +301,13 @@ proc to_ring {x y ring} {
     rect m1 [expr {$x - 0.23}] [expr {min($y, $ring) - 0.15}] [expr {$x + 0.23}] [expr {max($y, $ring) + 0.15}]
 }
 
-# Serpentine of units from the bottom head of the first
-proc serpentine {xs centre length} {
+# Serpentine of units from the bottom head of the first, or from its top head
+proc serpentine {xs centre length {start bottom}} {
     set bottom [head $centre $length -1]
     set top [head $centre $length 1]
+    if {$start eq "top"} {
+        lassign [list $top $bottom] bottom top
+    }
     for {set index 0} {$index < [llength $xs] - 1} {incr index} {
         set y [expr {$index % 2 == 0 ? $top : $bottom}]
         link [lindex $xs $index] [lindex $xs [expr {$index + 1}]] $y
@@ -293,10 +324,10 @@ foreach x [list [lindex $rs_x 0] [lindex $rs_x 6]] {
     to_ring $x [head $bank_y $rs_unit -1] [expr {$ring_bottom + 0.2}]
 }
 
-# RK
-serpentine $rk_x $bank_y $rk_unit
-tap bank_low kick [lindex $rk_x 0] [head $bank_y $rk_unit -1]
-tap bank_low limit [lindex $rk_x end] [head $bank_y $rk_unit -1]
+# RK, both ends up into the channel above the bank
+serpentine $rk_x $bank_y $rk_unit top
+tap bank_high limit [lindex $rk_x 0] [head $bank_y $rk_unit 1]
+tap bank_high kick [lindex $rk_x end] [head $bank_y $rk_unit 1]
 
 # RV, vcasn after the fourth segment
 serpentine $rv_x $bank_y $rv_unit
@@ -336,10 +367,11 @@ terminal bank_low vss $x [expr {$ring_bottom + 0.2}]
 
 # Spines
 # Nets that join channels run up the spine region between the bank and the
-# transistors on Metal4, 0.8 um apart.
+# transistors on Metal4, 0.8 um apart. The start-up nets take the east end,
+# nearest their devices, with vdd among them for the capacitors.
 set spine_nets {
-    vdd vss degen kick limit slow_top vcasn fast_top fast_bottom sense core_n
-    core_p vbp vbn pullup pd pd_n drive line_low ready ready_b bias_ok vdd_logic
+    vss degen slow_top vcasn fast_top fast_bottom core_n core_p vbp vbn pd pd_n
+    drive bias_ok vdd_logic limit kick vdd ready_b line_low pullup ready sense
 }
 set spine_left [expr {$bank_right + 1.5}]
 set spine_pitch 0.8
@@ -362,29 +394,9 @@ set rows {
     }
     mirror {
         {MB1 sg13_hv_nmos 4 4.5 {vss vbp vss vbp vss} {core_n core_n core_n core_n} vss}
-        {MS1 sg13_hv_nmos 4 1 {sense vss} {core_n} vss}
         {MD2 sg13_hv_nmos 1 0.45 {core_n vss} {pd} vss}
         {MR2 sg13_hv_nmos 1 9 {replica vss} {replica} vss}
         {MR1 sg13_hv_nmos 1 1 {drive replica} {drive} vss}
-    }
-    tail {
-        {ML sg13_hv_nmos 4 9 {vss vbn vss} {vbn vbn} vss}
-        {MK2 sg13_hv_nmos 2 9 {line_low vss} {vbn} vss}
-        {MF sg13_hv_nmos 4 1 {vbn vdd vbn vdd vbn} {drive drive drive drive} vss}
-        {MD3 sg13_hv_nmos 2 0.45 {vbn vss} {pd} vss}
-        {MD4 sg13_hv_nmos 1 0.45 {drive vss} {pd} vss}
-    }
-    flag {
-        {MS4 sg13_hv_nmos 0.5 1 {core_p kick} {sense} vss}
-        {MS8 sg13_hv_nmos 0.5 0.45 {limit vss} {pd_n} vss}
-        {MK56 sg13_hv_nmos 2 0.45 {vss ready vss} {line_low sense} vss}
-        {MK8 sg13_hv_nmos 1 0.45 {ready_b vss} {ready} vss}
-        {MV2 sg13_hv_nmos 1 0.45 {vcasn vss} {sense} vss}
-        {MV56 sg13_hv_nmos 8 0.45 {fast_bottom - vss} {ready_b pd_n} vss}
-        {MO2 sg13_hv_nmos 1 0.45 {ready_low vss} {ready} vss}
-        {MO4 sg13_lv_nmos 0.5 0.13 {bias_ok vss} {ready_low} vss 2.5}
-        {MO1 sg13_hv_pmos 2 0.45 {ready_low vdd_logic} {ready} vdd_logic 2.5}
-        {MO3 sg13_lv_pmos 1 0.13 {bias_ok vdd_logic} {ready_low} vdd_logic 2.5}
     }
     core_p {
         {MP12 sg13_hv_pmos 14 4 {core_n core_n vdd core_p core_p} {core_n core_p core_p core_p} vdd}
@@ -392,16 +404,36 @@ set rows {
         {MD1 sg13_hv_pmos 1 0.45 {core_p vdd} {pd_n} vdd}
         {MD5 sg13_hv_pmos 1 0.45 {vbp vdd} {pd_n} vdd}
     }
+    tail {
+        {ML sg13_hv_nmos 4 9 {vss vbn vss} {vbn vbn} vss}
+        {MF sg13_hv_nmos 4 1 {vbn vdd vbn vdd vbn} {drive drive drive drive} vss}
+        {MD3 sg13_hv_nmos 2 0.45 {vbn vss} {pd} vss}
+        {MD4 sg13_hv_nmos 1 0.45 {drive vss} {pd} vss}
+        {MK2 sg13_hv_nmos 2 9 {line_low vss} {vbn} vss}
+    }
+    flag {
+        {MS1 sg13_hv_nmos 4 1 {sense vss} {core_n} vss}
+        {MS4 sg13_hv_nmos 0.5 1 {core_p kick} {sense} vss}
+        {MV2 sg13_hv_nmos 1 0.45 {vcasn vss} {sense} vss}
+        {MK56 sg13_hv_nmos 2 0.45 {vss ready vss} {sense line_low} vss}
+        {MS8 sg13_hv_nmos 0.5 0.45 {limit vss} {pd_n} vss}
+        {MK8 sg13_hv_nmos 1 0.45 {ready_b vss} {ready} vss}
+        {MO2 sg13_hv_nmos 1 0.45 {ready_low vss} {ready} vss}
+        {MO4 sg13_lv_nmos 0.5 0.13 {bias_ok vss} {ready_low} vss 2.5}
+        {MO1 sg13_hv_pmos 2 0.45 {ready_low vdd_logic} {ready} vdd_logic 2.5}
+        {MO3 sg13_lv_pmos 1 0.13 {bias_ok vdd_logic} {ready_low} vdd_logic 2.5}
+        {MV56 sg13_hv_nmos 8 0.45 {fast_bottom - vss} {ready_b pd_n} vss 2.5}
+    }
     start {
-        {MP3 sg13_hv_pmos 1.75 4 {drive vdd} {core_p} vdd}
-        {MK1 sg13_hv_pmos 3.35 4 {line_low vdd} {core_p} vdd}
-        {MD6 sg13_hv_pmos 0.5 0.45 {line_low vdd} {pd_n} vdd}
         {MS6 sg13_hv_pmos 0.5 1 {sense pullup} {vss} vdd}
         {MS5 sg13_hv_pmos 0.5 0.45 {sense vdd} {pd_n} vdd}
-        {MK34 sg13_hv_pmos 4 0.45 {vdd - ready} {line_low sense} vdd}
+        {MK34 sg13_hv_pmos 4 0.45 {ready - vdd} {sense line_low} vdd}
         {MK7 sg13_hv_pmos 2 0.45 {ready_b vdd} {ready} vdd}
-        {MV1 sg13_hv_pmos 1 0.45 {slow_top vdd} {pd} vdd}
         {MV34 sg13_hv_pmos 16 0.45 {vdd - fast_top} {pd ready} vdd}
+        {MD6 sg13_hv_pmos 0.5 0.45 {line_low vdd} {pd_n} vdd}
+        {MK1 sg13_hv_pmos 3.35 4 {line_low vdd} {core_p} vdd}
+        {MP3 sg13_hv_pmos 1.75 4 {drive vdd} {core_p} vdd}
+        {MV1 sg13_hv_pmos 1 0.45 {slow_top vdd} {pd} vdd}
     }
 }
 set mos_right $mos_x
@@ -420,8 +452,8 @@ puts "rows: top $mos_top, right $mos_right"
 channel bank_low $bank_channel_base
 set bank_high_base [expr {$ring_top + 0.8}]
 set ms2_base [expr {[channel bank_high $bank_high_base] + 0.6}]
-if {$ms2_base < $mos_top + 0.6} {
-    error "layout: the transistor rows reach y $mos_top, above the bank"
+if {$mos_top > $bank_high_base} {
+    error "layout: the transistor rows reach y $mos_top, into the channel above the bank"
 }
 lassign [device_row top $ms2_base $bank_x {{MS2 sg13_hv_pmos 0.5 150 {vdd pullup} {vss} vdd}}] right top
 set top_base [expr {$top + 0.4}]
@@ -468,11 +500,13 @@ dict for {channel items} $terminals {
 
 # Start-up capacitors over the spine region
 # The bottom plates (vdd) sit on the vdd spine, and each top plate is taken
-# on TopMetal1 past its plate's edge and down to its own spine.
+# on TopMetal1 past its plate's edge and down to its own spine. Each plate
+# lands within the span its spine already has, so the caps add no length
+# to sense or pullup.
 proc capacitor {name size y top_net} {
     global spine_x spine_low
     set plate [expr {$size + 1.2}]
-    set left [expr {$spine_x(vdd) - 0.3}]
+    set left [expr {$spine_x(vdd) + 0.3 - $plate}]
     place $name cap_cmim $left $y w $size l $size
     set cx [expr {$left + $plate / 2.0}]
     set cy [expr {$y + $plate / 2.0}]
@@ -490,8 +524,8 @@ proc capacitor {name size y top_net} {
     cut 4 $xt [expr {$cy - 1.6}] 0.3 0.3 0.3 0.3
     lappend spine_low($top_net) [expr {$cy - 1.6}]
 }
-capacitor CP 8 30.0 pullup
-capacitor CS 3.2 50.0 sense
+capacitor CS 3.2 [expr {[dict get $tracks flag sense] - 0.1}] sense
+capacitor CP 8 [expr {[dict get $tracks start pullup] - 3.0}] pullup
 
 # Spines and ports
 set ports {pd_n pd vbn vcasn vbp bias_ok vdd vdd_logic vss}
