@@ -4,7 +4,7 @@ islet_bias layout
 .. image:: islet_bias.png
 
 The bias leaf is drawn by ``layout/islet_bias.tcl`` with the PDK's Magic
-device generators. The cell is 157 um wide and 101 um high (15 914 um2).
+device generators. The cell is 157 um wide and 102 um high (16 071 um2).
 The rppd resistors take most of it: the bank alone is 86 um by 91 um, about
 half of the cell. The plan's estimate of 2000 um2 left these resistors
 out.
@@ -13,15 +13,20 @@ The resistor bank fills the west half. Every resistor longer than 42 um is
 drawn as straight units of about 84 um in series, joined head to head on
 Metal1, so that each string runs as a serpentine of columns at a pitch of
 0.98 um (1.48 um for RS, which is 1 um wide). RS is five units with a
-dummy on each side, both tied to the bank's ring, followed by the 20 units
-of RK and the 50 units of the slow vcasn divider (RV1 to RV10, five units
-each). The ten 42 um units of the fast divider (RF1 to RF10) stand two to a
-column at the east end of the bank. The bank has its own ring of substrate
-ties. Its terminals (degen, kick, limit, slow_top, vcasn and fast_top) leave
-through the channel below it, and fast_bottom through the channel above.
+dummy on each side, both tied to the bank's ring, followed by the 50 units
+of the slow vcasn divider (RV1 to RV10, five units each). The ten 42 um
+units of the fast divider (RF1 to RF10) stand two to a column after them,
+and the 20 units of RK take the east end of the bank. The bank has its own
+ring of substrate ties. Its terminals degen, slow_top, vcasn and fast_top
+leave through the channel below it. Both ends of RK (kick and limit) and
+fast_bottom leave through the channel above, close to the start-up
+devices.
 
 The transistors sit in six rows east of the bank, each device in its own
-guard ring, NMOS in the lower four rows and PMOS in the upper two.
+guard ring. Each device is raised to the top of its row, so that its stubs
+to the channel above are as short as the row allows. The start-up and flag
+devices fill the two upper rows, with the devices on sense at the west end
+of both, next to the spines.
 
 .. list-table::
    :header-rows: 1
@@ -31,15 +36,15 @@ guard ring, NMOS in the lower four rows and PMOS in the upper two.
    * - core
      - MN2, MN1, MN2 between two dummies
    * - mirror
-     - MB1, MS1, MD2, MR2, MR1
-   * - tail
-     - ML, MK2, MF, MD3, MD4
-   * - flag
-     - MS4, MS8, MK5 and MK6, MK8, MV2, MV5 and MV6, MO2, MO4, MO1, MO3
+     - MB1, MD2, MR2, MR1
    * - core_p
      - MP1 and MP2 with dummies, MB2, MD1, MD5
+   * - tail
+     - ML, MF, MD3, MD4, MK2
+   * - flag
+     - MS1, MS4, MV2, MK5 and MK6, MS8, MK8, MO2, MO4, MO1, MO3, MV5 and MV6
    * - start
-     - MP3, MK1, MD6, MS6, MS5, MK3 and MK4, MK7, MV1, MV3 and MV4
+     - MS6, MS5, MK3 and MK4, MK7, MV3 and MV4, MD6, MK1, MP3, MV1
 
 Two transistors in series or with a shared drain (MK3 and MK4, MK5 and MK6,
 MV3 and MV4, MV5 and MV6) are drawn as one two-finger device with separate
@@ -79,9 +84,17 @@ Each strip, gate and guard ring is taken up on Metal3 to a Metal2 track in
 the channel above its row, and every net that joins two channels or is a
 port runs up a Metal4 spine in the region between the bank and the
 transistors. The ports are labelled on their spines at the north edge.
-The start-up capacitors CP and CS are placed over the spine region. Their
-bottom plates sit on the vdd spine, and each top plate is taken on
-TopMetal1 past the plate's edge and down to the pullup or sense spine.
+The spines of limit, kick, vdd, ready_b, line_low, pullup, ready and sense
+stand at the east end of the region, next to the start-up rows. Sense
+takes the lowest track of its two channels, with the track above it left
+free.
+
+The start-up capacitors CP and CS are placed over the spine region, west
+of the vdd spine that carries their bottom plates. Each top plate is taken
+on TopMetal1 past the plate's edge and down to the pullup or sense spine.
+CS lands between the sense tracks of the flag and start channels, and CP
+between the pullup tracks of the start channel and the channel above MS2,
+so neither adds length to its spine.
 
 Building
 --------
@@ -106,26 +119,51 @@ Results
      - no errors
    * - LVS
      - 65 devices and 9 ports match
-   * - LU.b, project check
-     - worst distance from N+ to a tie 1.44 um
+   * - LU.b and wide-metal spacings, project check
+     - no violations
    * - wiring capacitance (islet_bias.wiring_fF)
-     - 1612 fF, of which 981 fF on vss and 253 fF on vdd
+     - 1539 fF
    * - start-up to 5 %, bias bench, worst of the five cases, extracted
-     - 0.48 us (tt), 0.70 us (ss_cold), 0.48 us (ff_hot), limit 1 us
+     - 0.53 us (tt), 0.56 us (ss_cold), 0.54 us (ff_hot), limit 1 us
    * - the same on the schematic
      - 0.36 us (tt), 0.36 us (ss_cold), 0.37 us (ff_hot)
+   * - flag after the settled tail (ok_us), extracted
+     - 0.27 us (tt), 0.32 us (ss_cold), 0.19 us (ff_hot)
 
-The worst start-up is the 1 us supply ramp at ss_cold, 0.70 us against
-0.18 us on the schematic. The sense node carries 62 fF of wiring against
-the 18 fF of CS, so less of the ramp couples onto sense and the kick starts
-late. With the wiring capacitance of sense taken out of the extracted
-netlist, the same case reads 0.33 us, and with all wiring capacitance taken
-out 0.26 us. The power-down release (0.52 us at ss_cold) is slowed by the
-other nodes rather than by sense. If you need more margin, shorten the
-sense routes first: MS1, MS4, MV2, MS5, MS6 and MK4 can move next to the
-spine region, and CS can sit beside them.
+The wiring of the start-up nodes, from ``build/extracted/islet_bias.spice``:
 
-The flag follows the settled tail later than on the schematic: ok_us is
-0.37 us (tt), 0.44 us (ss_cold) and 0.29 us (ff_hot), against 0.01 us or
-less on the schematic. The 5 us dip to 1.5 V now moves the tail current
-out of its 5 % band, and it returns within 0.40 us.
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - wiring (fF)
+   * - sense
+     - 16.0
+   * - kick
+     - 19.8
+   * - pullup
+     - 11.6
+   * - ready
+     - 35.3
+   * - line_low
+     - 36.0
+   * - vbn
+     - 58.2
+   * - vbp
+     - 63.6
+   * - vcasn
+     - 40.5
+   * - core_n
+     - 78.8
+   * - core_p
+     - 92.8
+
+The 1 us supply ramp now settles in 0.42 us at ss_cold. The worst case at
+every corner is the power-down release (cases 3 and 5 of the bench), which
+is set by the wiring of the core nodes rather than by the start-up nodes.
+With all wiring taken out of the first drawing's netlist, case 5 at
+ss_cold settled in 0.27 us. Note that case 5 is sensitive to small changes
+in the core_p, drive and flag wiring. Moving MK1 and MP3 next to MK3 and
+MK4 took 5 fF off core_p and drive, but it stretched the release to
+1.05 us at ss_cold, so that order is not used. The history is in
+``doc/notes/bias_sense_wiring.rst``.
