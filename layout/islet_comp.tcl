@@ -442,9 +442,10 @@ up4 [sx M18 R] [yc M18]
 up4 [sx M20 L] [yc M20]
 vwire m4 [sx M18 R] $ysn [yc M18]
 vwire m4 [sx M20 L] $ysn [yc M20]
-stub M24 top $ysn
+stub M25 top $ysn
 stub M29 top $ysn
-track $ysn $xsn [xc M24] [list $xsn [xc M24]] [list [sx M18 R]]
+track $ysn $xsn [sx M18 R] [list $xsn [xc M25]] [list [sx M18 R]]
+stub M24 top [expr {[pad M24 top] + 0.4}]
 track $ysn [xc M29] $xsp [list [xc M29] $xsp] [list [sx M20 L]]
 
 # cal_n down the west side to the set-reset latch
@@ -493,7 +494,7 @@ extend M33 L $ybottom
 set yq [expr {$y7t + 0.6}]
 set yqb [expr {$y7t + 1.2}]
 track $yq $xq [xc M31] [list $xq [xc M27] [xc M31]]
-track $yqb [xc M22] $xqb [list [xc M22] $xqb]
+track $yqb [xc M23] $xqb [list [xc M23] $xqb]
 track $yqb $xql [xc M33] [list $xql [xc M33]]
 
 puts "layout: supplies"

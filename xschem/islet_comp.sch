@@ -248,15 +248,15 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 3250 -500 0 0 {name=M21 w=1.5u l=0.45u model=sg13
 C {lab_pin.sym} 3230 -500 0 0 {name=l33 lab=cal_n}
 C {lab_wire.sym} 3270 -425 0 0 {name=l34 lab=n1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3250 -350 0 0 {name=M22 w=1.5u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 3230 -350 0 0 {name=l35 lab=qb}
+C {lab_pin.sym} 3230 -350 0 0 {name=l35 lab=sn}
 C {lab_wire.sym} 3270 -275 0 0 {name=l36 lab=n2}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3250 -200 0 0 {name=M23 w=1.5u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 3230 -200 0 0 {name=l37 lab=sn}
+C {lab_pin.sym} 3230 -200 0 0 {name=l37 lab=qb}
 C {lab_wire.sym} 3370 350 0 0 {name=l38 lab=q}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3250 450 0 0 {name=M24 w=0.5u l=0.45u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 3230 450 0 0 {name=l39 lab=sn}
+C {lab_pin.sym} 3230 450 0 0 {name=l39 lab=qb}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3450 450 0 0 {name=M25 w=0.5u l=0.45u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 3430 450 0 0 {name=l40 lab=qb}
+C {lab_pin.sym} 3430 450 0 0 {name=l40 lab=sn}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3650 450 0 0 {name=M26 w=0.5u l=0.45u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
 C {lab_pin.sym} 3630 450 0 0 {name=l41 lab=cal_n}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3950 -500 0 0 {name=M27 w=1u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
