@@ -32,9 +32,13 @@ Fix
    M25 exchange their gates to keep the columns of the layout. With cal
    high and sn low, both inner nodes are held at vdd, so the latch input
    that flips, qb, acts on the device at the output with its source already
-   at vdd. The function is the same NOR of cal_n, qb and sn.
+   at vdd. The function is the same NOR of cal_n, qb and sn. Outside a
+   calibration the inner nodes still lie between two off devices, which no
+   order of a three-input stack avoids, but nothing switches there.
 
 Runs
    After the change the cal bench at ff_hot completes (code +1, cal ends at
    19.372 us), and the comparator block bench runs at tt, ss_cold and ff_hot
-   with decision times of 7.6, 7.1 and 8.5 ns at 5 mV.
+   with decision times of 7.6, 7.1 and 8.5 ns at 5 mV. That the block
+   bench's operating point now converges at tt is what these runs show,
+   not a bound on its conditioning.
