@@ -289,6 +289,32 @@ deck pair_no_pole benches/block/pair.sp {pair.spice kit.spice} {gm 50u rload 1k 
     fails pole_mhz a1_db
 }
 
+# Stage-two block bench
+# The stand-in pair gives 280 uS times 54.08 kohm, 15.142. With the stage-two
+# poles below, the loop crosses unity at 12.764 MHz with 57.45 deg, and at
+# 12.964 MHz with 72.04 deg.
+deck stage2_fast benches/block/stage2.sp {stage2.spice kit.spice} {gain 1e4 f1 100 f2 20e6 ceiling 100 bad 0} {
+    a1 15.142 0.01
+    a2_db 79.957 0.05
+    unity_mhz 12.764 0.1
+    pm_deg 57.45 0.5
+}
+deck stage2_faster benches/block/stage2.sp {stage2.spice kit.spice} {gain 3e3 f1 300 f2 40e6 ceiling 100 bad 0} {
+    a1 15.142 0.01
+    a2_db 69.538 0.05
+    unity_mhz 12.964 0.1
+    pm_deg 72.04 0.5
+}
+deck stage2_no_crossing benches/block/stage2.sp {stage2.spice kit.spice} {gain 0.01 f1 100 f2 20e6 ceiling 100 bad 0} {
+    fails unity_mhz pm_deg
+}
+deck stage2_out_at_rail benches/block/stage2.sp {stage2.spice kit.spice} {gain 1e4 f1 100 f2 20e6 ceiling 1.0 bad 0} {
+    rejects {^stage2: out is .* from mid-supply} a1 a2_db unity_mhz pm_deg
+}
+deck stage2_no_operating_point benches/block/stage2.sp {stage2.spice kit.spice} {gain 1e4 f1 100 f2 20e6 ceiling 100 bad 1} {
+    fails a1 a2_db unity_mhz pm_deg
+}
+
 # Comparator block bench
 # A decision crosses half of vdd_logic 0.069 ns after its delay, from the
 # latch's time constant of 0.1 ns. The ramp reaches +2.3 mV between the
