@@ -188,14 +188,14 @@ set track(dr) $track(sl)
 array set track {el 48.4 er 49.4 tail2 48.4 msl 48.4 msr 49.4 ncas_low 48.4 vbp 89.6}
 
 puts "layout: resistor array"
-# Slots 1 to 24 hold RNC, 25 to 40 RSL and RSR, 41 to 64 RML and RMR, in
-# ABBA order; the end slots are dummies. A unit is 38.25 um rather than a
-# whole share of the schematic's length, because every unit adds two heads
-# of 35 ohm; the strings then simulate within 0.1 % of the schematic.
+# Slots 1 to 24 hold RNC, 25 to 40 RSL and RSR, 41 to 64 RML and RMR in
+# ABBA order, and the end slots are dummies. A unit is 38.25 um rather than
+# a whole share of the schematic's length, because every unit adds two heads
+# of 35 ohm, and the strings then simulate within 0.1 % of the schematic.
 set unit_l 38.25
 set rpitch 1.48
 set rnx 66
-place RARR rppd $xarr $yarr w 1 l $unit_l nx $rnx bar 0 guard 1 vias 0 
+place RARR rppd $xarr $yarr w 1 l $unit_l nx $rnx bar 0 guard 1 vias 0
 set rtop [expr {$yarr + $unit_l / 2.0 + 0.28}]
 set rbottom [expr {$yarr - $unit_l / 2.0 - 0.28}]
 set rring [expr {$yarr + $unit_l / 2.0 + 1.0}]
