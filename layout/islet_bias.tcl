@@ -246,7 +246,7 @@ for {set index 0} {$index < 5} {incr index} {
     lappend rf_x $x
     set x [expr {$x + $rpitch}]
 }
-for {set index 0} {$index < 20} {incr index} {
+for {set index 0} {$index < 18} {incr index} {
     lappend rk_x $x
     set x [expr {$x + $rpitch}]
 }
@@ -370,9 +370,15 @@ terminal bank_low vss $x [expr {$ring_bottom + 0.2}]
 # transistors on Metal4, 0.8 um apart. The start-up nets take the east end,
 # nearest their devices, with vdd among them for the capacitors.
 set spine_nets {
-    vss degen slow_top vcasn fast_top fast_bottom core_n core_p vbp vbn pd pd_n
-    drive bias_ok vdd_logic limit kick vdd ready_b line_low pullup ready sense
+    vss degen slow_top vcasn fast_top fast_bottom vbp vbn pd pd_n
+    bias_ok vdd_logic limit kick vdd ready_b line_low pullup ready sense
 }
+
+# Core nets on straps of their own
+# core_n, core_p and drive stay among the transistors: each runs up a Metal4
+# strap placed over its own devices, so its tracks are no longer than the
+# devices span. Their wiring sets how soon the core starts after power-down.
+set strap_nets {core_n core_p drive}
 set spine_left [expr {$bank_right + 1.5}]
 set spine_pitch 0.8
 set index 0
@@ -435,6 +441,12 @@ set rows {
         {MP3 sg13_hv_pmos 1.75 4 {drive vdd} {core_p} vdd}
         {MV1 sg13_hv_pmos 1 0.45 {slow_top vdd} {pd} vdd}
     }
+    boost {
+        {MB6 sg13_hv_pmos 2 0.45 {boost_high vdd} {ready} vdd}
+        {MB5 sg13_hv_pmos 12.8 4 {boost_high vbp boost_high vbp boost_high} {vbp vbp vbp vbp} vdd}
+        {MB3 sg13_hv_nmos 4 4.5 {boost_low vbp boost_low vbp boost_low} {vbn vbn vbn vbn} vss}
+        {MB4 sg13_hv_nmos 1 0.45 {boost_low vss} {ready_b} vss}
+    }
 }
 set mos_right $mos_x
 set channel_bases {}
@@ -467,12 +479,70 @@ dict for {channel items} $terminals {
     }
 }
 dict for {net channels} $seen {
-    if {[dict size $channels] > 1 && $net ni $spine_nets} {
+    if {[dict size $channels] > 1 && $net ni $spine_nets && $net ni $strap_nets} {
         error "layout: $net joins [dict keys $channels] but has no spine"
     }
 }
 
-# Stubs and tracks, with each track taken to its spine
+# Place the core straps
+# Each strap takes the x that adds the least track length over the channels
+# it joins, at 0.55 um or more from the Metal3 stub of any other net that
+# crosses one of its tracks, and 1 um or more from another strap.
+proc strap_place {net} {
+    global terminals tracks mos_x mos_right strap_x
+    set spans {}
+    dict for {channel items} $terminals {
+        set xs {}
+        foreach item $items {
+            if {[lindex $item 0] eq $net} {
+                lappend xs [lindex $item 1]
+            }
+        }
+        if {[llength $xs] > 0} {
+            set xs [lsort -real $xs]
+            lappend spans [list $channel [lindex $xs 0] [lindex $xs end]]
+        }
+    }
+    set best ""
+    for {set x [expr {$mos_x + 0.5}]} {$x < $mos_right - 0.5} {set x [expr {$x + 0.05}]} {
+        set clear 1
+        foreach other [array names strap_x] {
+            if {abs($strap_x($other) - $x) < 1.0} {
+                set clear 0
+            }
+        }
+        set cost 0.0
+        foreach span $spans {
+            lassign $span channel low high
+            set yt [dict get $tracks $channel $net]
+            set cost [expr {$cost + max(0.0, $low - $x) + max(0.0, $x - $high)}]
+            foreach item [dict get $terminals $channel] {
+                lassign $item other xo yo
+                if {$other eq $net || abs($xo - $x) >= 0.55} {
+                    continue
+                }
+                set yo_track [dict get $tracks $channel $other]
+                if {min($yo, $yo_track) - 0.15 < $yt + 0.5 && max($yo, $yo_track) + 0.15 > $yt - 0.5} {
+                    set clear 0
+                }
+            }
+        }
+        if {$clear && ($best eq "" || $cost < [lindex $best 1] - 1e-6)} {
+            set best [list $x $cost]
+        }
+    }
+    if {$best eq ""} {
+        error "layout: no clear place for the $net strap"
+    }
+    set strap_x($net) [grid [lindex $best 0]]
+    puts "strap $net: x $strap_x($net), [format %.1f [lindex $best 1]] um added to its tracks"
+}
+foreach net $strap_nets {
+    strap_place $net
+    set strap_low($net) {}
+}
+
+# Stubs and tracks, with each track taken to its spine or strap
 foreach net $spine_nets {
     set spine_low($net) {}
 }
@@ -493,8 +563,18 @@ dict for {channel items} $terminals {
             cut 3 $spine_x($net) $yt 0.3 0.5 0.3 0.3
             lappend spine_low($net) $yt
         }
+        if {$net in $strap_nets} {
+            lappend xs $strap_x($net)
+            cut 2 $strap_x($net) $yt 0.3 0.2 0.3 0.5
+            cut 3 $strap_x($net) $yt 0.3 0.5 0.3 0.3
+            lappend strap_low($net) $yt
+        }
         set xs [lsort -real $xs]
-        hwire m2 [expr {[lindex $xs 0] - 0.15}] [expr {[lindex $xs end] + 0.15}] $yt
+
+        # Keep a short track above the Metal2 minimum area (M2.d)
+        set left [expr {[lindex $xs 0] - 0.15}]
+        set right [expr {max([lindex $xs end] + 0.15, $left + 0.8)}]
+        hwire m2 $left $right $yt
     }
 }
 
@@ -538,6 +618,11 @@ foreach net $spine_nets {
         pin $net m4 $spine_x($net) [expr {$high - 0.2}]
     }
     vwire m4 $spine_x($net) $low $high 0.3
+}
+
+foreach net $strap_nets {
+    set ys [lsort -real $strap_low($net)]
+    vwire m4 $strap_x($net) [expr {[lindex $ys 0] - 0.15}] [expr {[lindex $ys end] + 0.15}] 0.3
 }
 
 select top cell

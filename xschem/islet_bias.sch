@@ -53,8 +53,8 @@ T {15 fF, sense follows
 a fast ramp} 1320 -120 0 0 0.2 0.2 {}
 T {power-down preset} 1600 -510 0 0 0.2 0.2 {}
 T {kick switch} 1880 140 0 0 0.2 0.2 {}
-T {870 kohm, a kick of about
-2.5 uA, near the core current} 1880 290 0 0 0.2 0.2 {}
+T {780 kohm, a kick of about
+2.8 uA, near the core current} 1880 290 0 0 0.2 0.2 {}
 T {no kick in power-down} 1880 790 0 0 0.2 0.2 {}
 T {half of MP1, 0.86 uA} 2200 -510 0 0 0.2 0.2 {}
 T {replica of one
@@ -324,7 +324,7 @@ C {sg13g2_pr/cap_cmim.sym} 1300 -200 2 1 {name=CS w=3.2u l=3.2u model=cap_cmim s
 C {sg13g2_pr/sg13_hv_nmos.sym} 1750 150 0 0 {name=MS4 w=0.5u l=1u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
 C {lab_pin.sym} 1770 60 0 1 {name=l14 lab=core_p}
 C {lab_wire.sym} 1770 225 0 0 {name=l15 lab=kick}
-C {sg13g2_pr/rppd.sym} 1770 300 0 1 {name=RK w=0.5u l=1680u model=rppd spiceprefix=X body=vss b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1770 300 0 1 {name=RK w=0.5u l=1512u model=rppd spiceprefix=X body=vss b=0 m=1}
 C {lab_wire.sym} 1770 550 0 0 {name=l17 lab=limit}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1750 800 0 0 {name=MS8 w=0.5u l=0.45u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
 C {lab_pin.sym} 1730 800 0 0 {name=l18 lab=pd_n}
@@ -427,3 +427,27 @@ C {lab_pin.sym} 4780 540 0 0 {name=l65 lab=ready_b}
 C {lab_wire.sym} 4820 620 0 0 {name=l66 lab=fast_low}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4800 700 0 0 {name=MV6 w=4u l=0.45u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
 C {lab_pin.sym} 4780 700 0 0 {name=l67 lab=pd_n}
+T {A second vbp leg runs until ready rises,
+so the line slews at twice the current after
+a power-down. Both legs are switched, so vbp
+does not move when the boost ends.} 3400 1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3400 1400 0 0 {name=MB3 w=4u l=4.5u ng=4 model=sg13_hv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 3380 1400 0 0 {name=l68 lab=vbn}
+C {lab_pin.sym} 3420 1370 0 1 {name=l69 lab=vbp}
+C {lab_pin.sym} 3420 1430 0 1 {name=l70 lab=boost_low}
+C {lab_pin.sym} 3420 1400 0 1 {name=l71 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3400 1600 0 0 {name=MB4 w=1u l=0.45u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 3380 1600 0 0 {name=l72 lab=ready_b}
+C {lab_pin.sym} 3420 1570 0 1 {name=l73 lab=boost_low}
+C {lab_pin.sym} 3420 1630 0 1 {name=l74 lab=vss}
+C {lab_pin.sym} 3420 1600 0 1 {name=l75 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3700 1400 0 0 {name=MB5 w=12.8u l=4u ng=4 model=sg13_hv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 3680 1400 0 0 {name=l76 lab=vbp}
+C {lab_pin.sym} 3720 1370 0 1 {name=l77 lab=boost_high}
+C {lab_pin.sym} 3720 1430 0 1 {name=l78 lab=vbp}
+C {lab_pin.sym} 3720 1400 0 1 {name=l79 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3700 1200 0 0 {name=MB6 w=2u l=0.45u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 3680 1200 0 0 {name=l80 lab=ready}
+C {lab_pin.sym} 3720 1170 0 1 {name=l81 lab=vdd}
+C {lab_pin.sym} 3720 1230 0 1 {name=l82 lab=boost_high}
+C {lab_pin.sym} 3720 1200 0 1 {name=l83 lab=vdd}
