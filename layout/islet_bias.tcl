@@ -375,9 +375,9 @@ set spine_nets {
 }
 
 # Core nets on straps of their own
-# core_n, core_p and drive stay among the transistors: each runs up a Metal4
-# strap placed over its own devices, so its tracks are no longer than the
-# devices span. Their wiring sets how soon the core starts after power-down.
+# Each of core_n, core_p and drive runs up a Metal4 strap over its own
+# devices instead of a spine, so its tracks end close to those devices.
+# Their wiring sets how soon the core starts after a power-down.
 set strap_nets {core_n core_p drive}
 set spine_left [expr {$bank_right + 1.5}]
 set spine_pitch 0.8
