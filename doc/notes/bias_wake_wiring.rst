@@ -84,8 +84,8 @@ Fix
    moves when the boost ends. The gate of MB3 is on vbn rather than core_n,
    so the boost adds no load to the core. In power-down vbn is clamped to
    vss and vbp to vdd, so the leg draws no current. The four devices take
-   a new row at the top of the transistor area, and the cell keeps its
-   size.
+   a new row at the top of the transistor area, which had room for it,
+   and the cell does not grow.
 
 Figures
    Wake-up from ``signoff sim signoff/islet.toml wake --corner
