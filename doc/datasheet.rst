@@ -32,7 +32,9 @@ offset of the pair is, so the null holds its size over temperature.
 .. image:: islet_trim.png
 
 The input pair with its tapped loads and the trim array are drawn
-common-centroid in Magic (above, the pair and then the trim array).
+common-centroid in Magic (above, the pair and then the trim array). The
+second stage, the comparator, the bias cell and the level shifter are drawn
+as well, and each has its picture and layout guide in doc/.
 
 Ports
 -----
@@ -145,8 +147,9 @@ Electrical characteristics
 
 The table below holds every row of the specification and the project's own
 rows at each corner. Unless it says otherwise, a figure is from transistors
-with islet_pair and islet_trim extracted from their layout and the other four
-leaves on the schematic with estimated wire loads. The offset after
+with all six leaves extracted from their layout and estimated routes between
+them. The trim step rows were not measured at ss_cold, where the operating
+point of 6 of the 8 samples failed, and stand open. The offset after
 calibration includes three sigma of the decision noise, an estimate from
 .noise in the preset state, because a transient carries no device noise.
 

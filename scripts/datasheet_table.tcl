@@ -102,8 +102,20 @@ proc source {name} {
         model_* {return "model, parameters from block runs"}
         logic_* {return "logic, Icarus"}
         flow_* {return "stock OpenROAD flow"}
-        default {return "transistors, pair and trim extracted"}
+        default {return "transistors, six leaves extracted"}
     }
+}
+
+# Rows that the pending list holds open, and stretch rows, may have no figure
+set pending {}
+if {[file exists signoff/pending]} {
+    set handle [open signoff/pending]
+    foreach line [split [read $handle] \n] {
+        if {[regexp {^islet:spec:(\w+)\s} $line -> name]} {
+            dict set pending $name 1
+        }
+    }
+    close $handle
 }
 
 set lines {}
@@ -118,8 +130,11 @@ foreach name $names {
         }
         lappend cells [cell $list]
     }
-    if {!$found} {
+    if {!$found && ![dict exists $pending $name] && ![dict get $::row $name stretch]} {
         fail "no figure of row $name in $values_path"
+    }
+    if {!$found} {
+        set cells [lrepeat [llength $corners] "not measured"]
     }
     set limit [dict get $::row $name limit]
     if {[dict get $::row $name stretch] && $limit ne "reported"} {
