@@ -93,6 +93,7 @@ write_csv garbled.csv [concat [lrange $lines 0 4] [list "offset,tt sample 4,nan?
 write_csv nan.csv [concat [lrange $lines 0 4] [list "offset,tt sample 4,nan,uV,schematic"]]
 write_csv no_header.csv [lrange $lines 1 end]
 write_csv missing_row.csv [lsearch -all -inline -not -glob $lines wake,*]
+write_csv open_rows.csv [lsearch -all -inline -not -glob $lines trim_step_*]
 file delete -force $cases/absent.csv
 
 puts "datasheet tests: known figures"
@@ -109,6 +110,19 @@ expect "the model's rows name the model" {[lindex [row_cells $text model_wake] 6
     [row_cells $text model_wake]
 expect "a stretch row says so" {[string match "*(stretch)" [lindex [row_cells $text input_noise] 5]]} \
     [row_cells $text input_noise]
+
+# trim_step_16 is open on the project's pending list, which the table reads, and
+# trim_step_64 is a stretch row. A case for another open row replaces the
+# first once the row is closed.
+puts "datasheet tests: rows held open"
+lassign [table $cases/open_rows.csv] status log text
+expect "a run without the pending and stretch rows writes the table" {$status == 0} $log
+expect "a pending row with no figure is not measured" \
+    {[lrange [row_cells $text trim_step_16] 2 4] eq {{not measured} {not measured} {not measured}}} \
+    [row_cells $text trim_step_16]
+expect "a stretch row with no figure is not measured" \
+    {[lrange [row_cells $text trim_step_64] 2 4] eq {{not measured} {not measured} {not measured}}} \
+    [row_cells $text trim_step_64]
 
 puts "datasheet tests: broken runs"
 foreach {name csv} {
