@@ -160,12 +160,12 @@ Further figures, each from the run named beside it:
 ================================= ============ ============ ============ =======================================
 figure                            tt           ss_cold      ff_hot       source and run
 ================================= ============ ============ ============ =======================================
-LSB at the input                  99.9 uV      79.3 uV      120.1 uV     model, ``make records`` on b567b8e
-trim range at the input           ±12.7 mV     ±10.1 mV     ±15.3 mV     model, ``make records`` on b567b8e
-trim INL, end-point line          ±0.42 LSB    ±0.40 LSB    ±0.42 LSB    model, ``make records`` on b567b8e
-decision noise, three sigma       42.1 uV      38.9 uV      42.7 uV      .noise, ``make records`` on b567b8e
-calibrations within 150 uV        1000 of 1000 1000 of 1000 1000 of 1000 model, ``make records`` on b567b8e
-unity-gain frequency of the model 6.64 MHz     5.66 MHz     8.37 MHz     model, ``make records`` on b567b8e
+LSB at the input                  99.9 uV      79.3 uV      120.1 uV     model, ``make records`` on e649b8a
+trim range at the input           ±12.7 mV     ±10.1 mV     ±15.3 mV     model, ``make records`` on e649b8a
+trim INL, end-point line          ±0.42 LSB    ±0.40 LSB    ±0.42 LSB    model, ``make records`` on e649b8a
+decision noise, three sigma       41.4 uV      38.1 uV      42.3 uV      .noise, ``make records`` on e649b8a
+calibrations within 150 uV        1000 of 1000 1000 of 1000 1000 of 1000 model, ``make records`` on e649b8a
+unity-gain frequency of the model 6.70 MHz     5.72 MHz     8.43 MHz     model, ``make records`` on e649b8a
 ================================= ============ ============ ============ =======================================
 
 The logic, routed by the stock OpenROAD flow at a 4 MHz clock with a 5 %
@@ -178,9 +178,9 @@ Curves
 The curves are drawn by ``make datasheet``, which runs the loop, wake, noise,
 raw and cal benches at every corner (the offsets over the eight mismatch
 samples of the offset rows), takes the trim transfer from ``make records``,
-and plots them with scripts/plots.gp. Those shown were drawn on commit 0200371
-(after 8 min 40 s of runs on 8 cores), with islet_pair and islet_trim
-extracted.
+and plots them with scripts/plots.gp. Those shown were drawn on commit e649b8a,
+whose circuits are those of a76fcfb (after 13 min 5 s of runs on 8 cores),
+with all six leaves extracted.
 
 The loop gain of the follower into 10 pF at each corner. The phase is that of
 the loop gain, so the phase margin is 180 degrees plus the phase at the unity

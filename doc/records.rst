@@ -10,8 +10,8 @@ the decision noise that the cal bench's post step finds by .noise, and then
 runs model/records/islet_records.sv in Icarus. scripts/records_measure.tcl
 holds the measurements, which tests/records/run.tcl tests on known answers.
 
-The figures below are from ``make records`` on commit b567b8e, whose circuits are those of a4cd9b5. It took
-4 min 48 s, of which 83 s were the bench runs.
+The figures below are from ``make records`` on commit e649b8a, whose circuits are those of a76fcfb, with all
+six leaves extracted. It took 7 min 14 s, of which 163 s were the bench runs.
 
 Trim transfer
 -------------
@@ -25,8 +25,8 @@ deviation from the end-point line.
 corner    LSB       range        DNL         INL
 ========= ========= ============ =========== ===========
 tt        99.9 uV   ±12.74 mV    +0.017 LSB  +0.416 LSB
-ss_cold   79.3 uV   ±10.11 mV    +0.017 LSB  -0.402 LSB
-ff_hot    120.1 uV  ±15.31 mV    +0.018 LSB  -0.424 LSB
+ss_cold   79.3 uV   ±10.11 mV    +0.017 LSB  +0.402 LSB
+ff_hot    120.1 uV  ±15.31 mV    +0.018 LSB  +0.424 LSB
 ========= ========= ============ =========== ===========
 
 The bow of the INL comes from the pair, whose current follows tanh of the
@@ -35,11 +35,12 @@ the straight line at full code, and the end-point line leaves about 0.4 LSB
 at mid-range. The search finds the code whose null is nearest, so the bow does
 not add to the residual offset. The weights come from one nominal run of the
 trim block, so the DNL holds no mismatch. The mismatch of the steps is judged
-on transistors by the trim_step rows (15 to 16 and 31 to 32, up to 28.3 uV of
-the 35 uV budget) and by the trim leaf's carry row.
+on transistors by the trim_step rows (15 to 16 and 31 to 32, up to 27.7 uV of
+the 35 uV budget in the 18 of 24 runs that completed in the sign-off run of
+a76fcfb) and by the trim leaf's carry row.
 
 The range at ss_cold, ±10.1 mV at -40 C, covers more than 6 sigma of the
-untrimmed offset (1.0 mV sigma in the offset budget, 271 to 1589 uV in the 24
+untrimmed offset (1.0 mV sigma in the offset budget, 30 to 1707 uV in the 24
 raw samples of sign-off).
 
 Residual across one LSB at ff_hot
@@ -52,8 +53,8 @@ with the largest LSB, across the case that the design review found truncated
 ======================================= =============================
 run                                     worst residual
 ======================================= =============================
-no decision noise                       63.1 uV (0.53 LSB)
-14.2 uV rms of decision noise           72.6 uV (0.60 LSB)
+no decision noise                       61.9 uV (0.52 LSB)
+14.1 uV rms of decision noise           72.6 uV (0.60 LSB)
 ======================================= =============================
 
 Without noise the residual stays near half an LSB. The half sink weighs
@@ -73,9 +74,9 @@ corner's rms (one third of the cal bench's three-sigma figure).
 ========= ============== ===================== ======================
 corner    decision noise within 150 uV         worst residual
 ========= ============== ===================== ======================
-tt        14.0 uV rms    1000 of 1000 (100 %)  -98.6 uV
-ss_cold   13.0 uV rms    1000 of 1000 (100 %)  -78.5 uV
-ff_hot    14.2 uV rms    1000 of 1000 (100 %)  -96.3 uV
+tt        13.8 uV rms    1000 of 1000 (100 %)  -98.6 uV
+ss_cold   12.7 uV rms    1000 of 1000 (100 %)  -78.5 uV
+ff_hot    14.1 uV rms    1000 of 1000 (100 %)  -96.3 uV
 ========= ============== ===================== ======================
 
 No calibration failed. The model holds no trim mismatch and no offset of the
