@@ -203,4 +203,4 @@ A few changes from the block plan are worth knowing. The preset runs the amplifi
 
 A cal run at tt with nominal devices and six extracted leaves took 87 s on one ngspice thread, its .noise step included, and a test_mode run 132 s (`signoff sim signoff/islet.toml cal --corner tt --samples 0` and the same for test_mode, commit e02e58f), against 64 s and 93 s with two leaves extracted. A run stays under the 3 minutes allowed because the clock is a smooth source that sets no breakpoints and the time step is bounded at 50 ns.
 
-`signoff run signoff/islet.toml`, as `make test` ran it on commit a76fcfb, made 113 simulation runs for the specification's rows and the project's own (27 cal, 24 raw, 24 trim_step, 8 drift, 4 current, 3 each of bias, loop, preset_loop, noise, wake, test_mode and stress), 3 runs of the model bench, one of the logic bench and one of the flow, in 21.7 min on 8 cores, and then the three planted faults in 4.6 min. The whole `make test`, with the own tests and the six leaf configurations, took 30 min 42 s while another bench ran on the same machine for its last minutes. `.ci/run` on a clean clone of commit e15cde2, with an empty HOME and nothing else running, ended SIGNOFF OPEN (the trim step rows pending) in 28 min 27 s, against the 30 minutes allowed, so the budget holds with little margin. From the times at which each run's files were written, the longest trim_step run took 219 s (ss_cold sample 2), the longest current run 222 s (tt), the longest bias run 170 s (ss_cold), the longest test_mode run 146 s, the longest stress run 119 s with its scan of every node, and the longest cal run 103 s (ss_cold sample 4). The runs shared the 8 cores, so a single run on an idle machine is shorter.
+`signoff run signoff/islet.toml`, as `make test` ran it on commit a76fcfb, made 113 simulation runs for the specification's rows and the project's own (27 cal, 24 raw, 24 trim_step, 8 drift, 4 current, 3 each of bias, loop, preset_loop, noise, wake, test_mode and stress), 3 runs of the model bench, one of the logic bench and one of the flow, in 21.7 min on 8 cores, and then the three planted faults in 4.6 min. The whole `make test`, with the own tests and the six leaf configurations, took 30 min 42 s while another bench ran on the same machine for its last minutes. `.ci/run` on a clean clone of commit e15cde2, with an empty HOME and nothing else running, ended SIGNOFF OPEN (the trim step rows pending) in 28 min 27 s with the same figures as that run, against the 30 minutes allowed, so the budget holds with little margin. From the times at which each run's files were written, the longest trim_step run took 219 s (ss_cold sample 2), the longest current run 222 s (tt), the longest bias run 170 s (ss_cold), the longest test_mode run 146 s, the longest stress run 119 s with its scan of every node, and the longest cal run 103 s (ss_cold sample 4). The runs shared the 8 cores, so a single run on an idle machine is shorter.
